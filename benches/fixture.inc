@@ -1,0 +1,18 @@
+* SUPPLIES
+vsup vdd 0 {vdd}
+vdrv drv 0 {vdd}
+vrefsup refsup 0 {vdd}
+iref_src refsup iref 10u
+
+* INPUT DRIVERS
+xdrv_trig trig trig_src drv 0 sg13g2_buf_1
+xdrv_pol pol pol_src drv 0 sg13g2_buf_1
+xdrv_en en en_src drv 0 sg13g2_buf_1
+
+* DEVICE UNDER TEST
+xdut trig pol en trim2 trim1 trim0 iref outp outn vdd 0 pulser
+
+* ANTENNA LOAD
+rload outp outn 100
+cload_p outp 0 50f
+cload_n outn 0 50f

@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan of the pulser was reviewed before design work by reviewers who had no part in it and who saw only the requirements and the plan. A second reading of the plan later added one case on the kick timing. Each finding below is kept with its failing case, its severity, the fix taken into the design, and the test or run that covers it. The status column says whether that test or run exists in the project now or comes with a later part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - The first node budget put 8.0 GHz at the top of the trim range. At ss with worst-case MIM (+10%) code 0 gave 7.69 GHz, and the drift allowance then fell below 7.6 GHz.
+     - serious
+     - Tank of 2.0 nH and about 396 fF a node centred between codes 3 and 4, LSB near 13.5 fF a node.
+     - The pulse bench prints trim_code at every corner. A code of 0 or 7 at any corner is a design failure to be logged.
+     - covered now, crossing runs later
+   * - DR2
+     - The swing was budgeted from the steady state, but the tank envelope time constant (about 0.4 ns) spans more than three 120 ps steps, so the staircase reached about a third of that swing.
+     - serious
+     - Swing budgeted from the growth-limited staircase response. Unit step 160 uA, peak 2.4 mA, pair commutating from the 3-unit step.
+     - pulse bench (vpk_mv at every corner), vpk_slow, function_typ, function.
+     - covered now
+   * - DR3
+     - A 60 ps kick is close to half a period, and its own lobe is smaller than the following lobes of opposite sign, so a first-lobe polarity read inverts every pulse and hides a swapped kick.
+     - serious
+     - Kick 40 to 80 ps, after s2 and before s8, at least 100 mV left on the tank. Polarity judged by correlation against the first pol-high pulse, whose absolute sign is its first tank lobe above 5% of its peak.
+     - kick bench over ten mismatch samples (polarity_mismatch), the planted swapped-kick fault, and measurement tests with a reference of each sign.
+     - covered now
+   * - DR4
+     - With en low the starving gates went to vss and tap outputs floated, which drove the decoder into crowbar current. Dropping en mid-pulse left run set, and raising it again sent an untriggered pulse.
+     - serious
+     - en into env_gen and kick_drv, clearing run and blocking the one-shot. With en low vb_dly goes to vdd and vb_tail, vb_buf to vss.
+     - offcur bench (i_off_na, spurious_mv) and the project row on spurious output after en returns.
+     - covered now
+   * - DR5
+     - Benches that waited 0.5 us for the bias and a trim search of nine pulses a corner needed about 10 CPU hours.
+     - serious
+     - Benches start from a converged operating point with en high. The trim search estimates every code by AC and fires only codes next to the estimate. 5 ps maximum step outside the spectrum record.
+     - CI wall time recorded in the README, pattern bench time per corner.
+     - covered now
+   * - DR6
+     - The residual before each trigger was taken at the outputs, which the window gates off, so it read zero even with a step stuck on.
+     - minor
+     - Residual and its reference peak taken on the tank, v(tp) - v(tn).
+     - pattern bench post-processing, and a measurement test with a known residual.
+     - covered now
+   * - DR7
+     - The model mixed a differential inductance with a single-ended capacitance and missed the frequency by 29%.
+     - minor
+     - L and C both differential, C taken at a named bias.
+     - model_agreement row.
+     - later, with the model
+   * - DR8
+     - An iref source returned to the vdd node would add its 10 uA to the off current.
+     - minor
+     - iref comes from its own bench supply, and only the vdd source is counted.
+     - offcur and energy benches.
+     - covered now
+   * - DR9
+     - The three corners pair slow with cold and fast with hot, so ss with worst-case passives at 1.08 V and 85 C, and passives against transistors, are never simulated.
+     - serious
+     - Crossing runs of the pulse and kick benches outside CI before the corners are closed.
+     - recorded crossing runs.
+     - later, with the corners
+   * - R2-1
+     - The kick driver had no link to the delay line, so plain gates timed the kick while iref set tau. With gate delay doubling from fast to slow, the kick could start after s8 engages at slow, or before s2 at fast.
+     - serious
+     - Tap d2 is a port of env_gen and an input of kick_drv, and its rising edge starts the one-shot, so the kick follows tau at every corner.
+     - kick bench at every corner and over mismatch, and the pulse bench's t90.
+     - covered now

@@ -1,0 +1,69 @@
+import numpy as np
+from scipy.signal import hilbert
+
+from .waveform import to_uniform
+
+
+def envelope(t, v, dt=1e-12):
+    """Uniform grid and magnitude of the analytic signal of v."""
+    tu, vu = to_uniform(t, v, dt)
+    return tu, np.abs(hilbert(vu))
+
+
+def _window(t, t_from, t_to):
+    t = np.asarray(t, dtype=float)
+    low = t[0] if t_from is None else t_from
+    high = t[-1] if t_to is None else t_to
+    keep = (t >= low) & (t <= high)
+    if not np.any(keep):
+        raise ValueError(f"no samples between {low:g} and {high:g} s")
+    return keep
+
+
+def peak(t, v, t_from=None, t_to=None):
+    """Largest |v| between t_from and t_to (whole record by default)."""
+    keep = _window(t, t_from, t_to)
+    return float(np.max(np.abs(np.asarray(v, dtype=float)[keep])))
+
+
+def t90(t, v, t_trigger, dt=1e-12):
+    """Time from t_trigger until the envelope of v first reaches 90% of its peak.
+
+    Only the envelope after t_trigger is searched, for its peak as well.
+    """
+    tu, env = envelope(t, v, dt)
+    after = tu >= t_trigger
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"no data after the trigger at {t_trigger:g} s")
+    tu, env = tu[after], env[after]
+    level = 0.9 * np.max(env)
+    if level <= 0:
+        raise ValueError("signal is zero after the trigger")
+    return crossing(tu, env, level, rising=True, after=t_trigger, inclusive=True) - t_trigger
+
+
+def crossing(t, v, level, rising=True, after=None, inclusive=False):
+    """First time v crosses level in the given direction, by linear interpolation.
+
+    With inclusive, a signal already at or beyond the level on its first
+    sample counts as crossing there.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if not rising:
+        v = -v
+    if inclusive and v[0] >= 0 and (after is None or t[0] >= after):
+        return float(t[0])
+
+    # Below before, at or above after, for the chosen direction.
+    index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    if index.size:
+        share = -v[index] / (v[index + 1] - v[index])
+        times = t[index] + share * (t[index + 1] - t[index])
+        if after is not None:
+            times = times[times >= after]
+        if times.size:
+            return float(times[0])
+    direction = "rising" if rising else "falling"
+    where = "" if after is None else f" after {after:g} s"
+    raise ValueError(f"no {direction} crossing of {level:g}{where}")
