@@ -16,3 +16,8 @@ xdut trig pol en trim2 trim1 trim0 iref outp outn vdd 0 pulser
 rload outp outn 100
 cload_p outp 0 50f
 cload_n outn 0 50f
+
+* INITIAL STATE
+* The run loop of env_gen has a mid-rail DC solution, so the operating point
+* is steered to the idle state (run low) before the transient starts.
+.ic v(xdut.xenv.run)=0 v(xdut.xenv.slave)={vdd}

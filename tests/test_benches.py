@@ -1,0 +1,79 @@
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+make_pattern = load("make_pattern")
+post = load("post")
+
+
+# PATTERN SOURCE
+
+def test_prbs7_has_full_period():
+    bits = make_pattern.prbs7(0x5B, 254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_pattern_deck_matches_generator():
+    deck = (ROOT / "benches" / "pattern.sp").read_text()
+    bits = make_pattern.prbs7(0x5B, 32)
+    assert make_pattern.pwl(bits) in deck
+    assert "* bits " + "".join(map(str, bits)) in deck
+
+
+def test_pattern_changes_pol_only_while_trig_is_low():
+    bits = make_pattern.prbs7(0x5B, 32)
+    line = make_pattern.pwl(bits)
+    times = [float(t) for t in re.findall(r"([\d.]+)n \{", line)]
+    for time in times[1:]:
+        phase = (time - make_pattern.FIRST_EDGE_NS) % make_pattern.PERIOD_NS
+        assert make_pattern.HIGH_NS < phase < make_pattern.PERIOD_NS - 1.0
+
+
+# OPERATING POINT CHECK
+
+def test_operating_point_passes_clean_log(tmp_path):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27.0\nNo. of Data Rows : 10\n")
+    post.check_operating_point(tmp_path)
+
+
+def test_operating_point_fallback_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Warning: singular matrix\nNote: Transient op started\n")
+    with pytest.raises(SystemExit):
+        post.check_operating_point(tmp_path)
+
+
+def test_operating_point_missing_log_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        post.check_operating_point(tmp_path)
+
+
+# TRIGGERS AND BITS
+
+def test_triggers_and_bits_from_pins():
+    t = np.linspace(0, 60e-9, 60001)
+    trig = np.where((t % 20e-9 > 1e-9) & (t % 20e-9 < 11e-9), 1.2, 0.0)
+    pol = np.where(t < 25e-9, 1.2, 0.0)
+    triggers, bits = post.triggers_and_bits({"time": t, "v(trig)": trig, "v(pol)": pol}, 1.2)
+    assert triggers == pytest.approx([1e-9, 21e-9, 41e-9], abs=2e-12)
+    assert bits == [1, 1, 0]
+
+
+def test_no_trigger_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(SystemExit):
+        post.triggers_and_bits({"time": t, "v(trig)": 0 * t, "v(pol)": 0 * t}, 1.2)
