@@ -9,7 +9,7 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 .control
 save i(vsup) v(trig) v(vdd)
 tran 1p 10n 0 2p

@@ -9,10 +9,10 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 .control
 save v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.kp) v(xdut.kn)
-tran 1p 24n 0 2p
+tran 1p 24n 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

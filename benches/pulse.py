@@ -84,6 +84,7 @@ vtrim0 trim0 0 {{vdd*(code-2*floor(code/2))}}
 vtrim1 trim1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 vtrim2 trim2 0 {{vdd*floor(code/4)}}
 iac tp tn dc 0 ac 1
+.option itl1=1000
 .control
 set wr_singlescale
 set wr_vecnames
@@ -92,7 +93,7 @@ foreach c {codes}
   reset
   ac lin 801 5g 11g
   let z = mag(v(tp)-v(tn))
-  set wave = "trim_ac_$c.txt"
+  set wave = trim_ac_$c
   wrdata $wave z
 end
 op
@@ -113,7 +114,7 @@ ven en_src 0 {{vdd}}
 vtrim2 trim2 0 {v2}
 vtrim1 trim1 0 {v1}
 vtrim0 trim0 0 {v0}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 itl1=1000
 .control
 save v(trig) v(outp) v(outn) v(vdd)
 tran 1p {stop} 0 1p
@@ -135,8 +136,8 @@ def estimate(env, folder):
     check_conditions(text, "trim_ac", TRIM_VDD, TRIM_TEMP)
     found = {}
     for code in CODES:
-        data = read_wrdata(Path(folder, f"trim_ac_{code}.txt"))
-        frequency = data["frequency"]
+        data = read_wrdata(Path(folder, f"trim_ac_{code}"))
+        frequency = data["time"]  # the first column, frequency in an AC record
         index = int(np.argmax(data["z"]))
         if index in (0, len(frequency) - 1):
             sys.exit(f"pulse: the AC resonance of code {code} lies outside the sweep")
