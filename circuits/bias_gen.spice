@@ -22,7 +22,7 @@ xdlyr dlyin vb_dly vss rhigh w=0.5u l=3.5u  ; 11 kohm, as tail
 * DECOUPLING
 xtailc vb_tail vss cap_cmim w=28u l=28u  ; 1.2 pF, holds the tail gates' charge step under 5%
 xbufc vb_buf vss cap_cmim w=28u l=28u  ; 1.2 pF, buffer sinks load the line like the tail
-xdlyc vb_dly vss cap_cmim w=16u l=16u  ; 0.4 pF against the 49 um of starving gates
+xdlyc vb_dly vss cap_cmim w=16u l=16u  ; 0.4 pF against about 110 um of starving gate, 6 to 11 mV kick a pulse
 
 * OFF STATE PULLS
 xtailoff vb_tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; discharges 1.2 pF in about 10 ns

@@ -56,6 +56,7 @@ xhead vh lh2 vdd vdd sg13_lv_pmos w=16u l=0.13u ; shared header, stacks the driv
 * KN SIDE
 xgnp1 gn kn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; keeper holds gn while kn is low
 xgnp2 gn seln vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds gn high when kp is selected
+xgnp3 gn d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; holds gn high between pulses, so kn has one idle state
 xgnn1 gn d2 gns vss sg13_lv_nmos w=2.5u l=0.13u ; d2 at the top of the stack, 5 fF on d2
 xgnn2 gns seln vss vss sg13_lv_nmos w=6u l=0.13u ; static, wide so the stack acts like one device
 xknp kn gn vh vdd sg13_lv_pmos w=6u l=0.13u ; 43 ps rise into about 20 fF at typ
@@ -65,6 +66,7 @@ xknk kn late vss vss sg13_lv_nmos w=6u l=0.13u ; ends the kick, outruns 6 um of 
 * KP SIDE
 xgpp1 gp kp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xgnp1
 xgpp2 gp selp vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xgnp2
+xgpp3 gp d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xgnp3
 xgpn1 gp d2 gps vss sg13_lv_nmos w=2.5u l=0.13u ; as xgnn1
 xgpn2 gps selp vss vss sg13_lv_nmos w=6u l=0.13u ; as xgnn2
 xkpp kp gp vh vdd sg13_lv_pmos w=6u l=0.13u ; as xknp

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulser was reviewed before design work by reviewers who had no part in it and who saw only the requirements and the plan. A second reading of the plan later added one case on the kick timing. Each finding below is kept with its failing case, its severity, the fix taken into the design, and the test or run that covers it. The status column says whether that test or run exists in the project now or comes with a later part.
+The plan of the pulser was reviewed before design work, from the requirements and the plan alone, by reading and hand calculation. A second reading of the plan added one case on the kick timing (R2-1), and the first whole-pulser runs changed the architecture in two places, which are reviewed here as well (A1 and A2). Each finding is kept with its failing case, its severity, the fix taken into the design, and the test or run that covers it. The status column says whether that test or run exists in the project now or comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -70,6 +70,18 @@ The plan of the pulser was reviewed before design work by reviewers who had no p
    * - R2-1
      - The kick driver had no link to the delay line, so plain gates timed the kick while iref set tau. With gate delay doubling from fast to slow, the kick could start after s8 engages at slow, or before s2 at fast.
      - serious
-     - Tap d2 is a port of env_gen and an input of kick_drv, and its rising edge starts the one-shot, so the kick follows tau at every corner.
+     - Tap d2 is a port of env_gen and an input of kick_drv, and its rising edge starts the one-shot, so the kick follows tau at every corner. kick_drv also takes vb_dly, and a node starved on it ends the kick. The kick lands 75 ps after d2 at typ and 122 ps at slow, between s2 and s8 (stand-alone kick_drv bench).
      - kick bench at every corner and over mismatch, and the pulse bench's t90.
+     - covered now
+   * - A1
+     - The staircase of the plan starts one tap after run, and with a decoder of several gate stages it started 413 ps after the trigger at typ, which put t90 at about 1.08 ns (schematic, first whole-pulser kick run).
+     - serious
+     - run itself is the first tap of the decoder (s1 on while run or d3, s2 while d1 or d2, s4 while d1 and d2, s8 while run and d3), and the decoder has two stages after each tap. The steps keep their order and symmetry.
+     - pulse bench (t90 at every corner).
+     - covered now
+   * - A2
+     - run was reset from tap 4, and the reset path added about 150 ps at typ, so the top step was tau + 130 ps wide and t90 at slow came to 0.986 ns against 1.0 ns.
+     - serious
+     - run is reset from the half-stage of tap 3, so the reset path stands in for the last tap and run stays about 4 tau wide. The fourth tap stage remains as the load of tap 3.
+     - pulse bench (t90 at every corner), pattern bench.
      - covered now

@@ -31,3 +31,9 @@ The first kick driver took 168 ps at typ and 267 ps at slow from d2 to the kick,
 After the second cut of env_gen the top step (s8) was about tau + 130 ps wide at typ and 308 ps at slow, because run was reset from the half-stage of tap 4 and the reset path (slave, then run) adds about 150 ps at typ and 200 ps at slow. The tank envelope peaks just after s8 is released, so the pulse bench at slow gave t90 = 0.986 ns against the 1.0 ns limit (schematic, pulse bench at slow, env_gen second cut).
 
 Fix: run is reset from the half-stage of tap 3 instead, so the reset path delay stands in for the last tap delay and run stays about 4 tau wide. The fourth tap stage stays as the load of tap 3. The pulse bench then gave t90 = 0.925 ns at slow and 0.651 ns at typ, with the peak output falling from 276 mV to 226 mV at slow.
+
+## Kick driver with a second idle state
+
+In one of the ten mismatch samples of the kick bench at typ, the operating point came up with kn high before any trigger, so the first pulse was kicked from the start and the kick measurement found no rising edge. The drive gate gn was pulled up only through a keeper gated by kn itself and through the select, so with kn high and pol high gn had no driver at all and held kn on.
+
+Fix: a small PMOS on each drive gate, gated by d2, holds gn and gp high whenever d2 is low. Between pulses kn and kp then have exactly one state, and the kick itself is unchanged because d2 is high for the whole kick.
