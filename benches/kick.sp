@@ -13,9 +13,10 @@ vtrim0 trim0 0 {vdd}
 .control
 save v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.kp) v(xdut.kn)
 tran 1p 24n 0 5p
+let vtank = v(xdut.tp) - v(xdut.tn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata kick.txt v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(xdut.kp) v(xdut.kn)
+wrdata kick.txt v(trig) v(pol) v(outp) v(outn) v(xdut.kp) v(xdut.kn) vtank
 .endc
 .end

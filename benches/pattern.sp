@@ -18,9 +18,10 @@ vtrim0 trim0 0 {vdd}
 .control
 save v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn)
 tran 1p 624n 0 5p
+let vtank = v(xdut.tp) - v(xdut.tn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pattern.txt v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn)
+wrdata pattern.txt v(trig) v(pol) v(outp) v(outn) vtank
 .endc
 .end

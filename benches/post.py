@@ -46,7 +46,7 @@ def triggers_and_bits(wave, vdd):
 def pulses(folder, name, vdd):
     wave = read_wrdata(Path(folder, name))
     triggers, bits = triggers_and_bits(wave, vdd)
-    vtank = wave["v(xdut.tp)"] - wave["v(xdut.tn)"]
+    vtank = wave["vtank"]
     vout = wave["v(outp)"] - wave["v(outn)"]
     result = judge_pattern(wave["time"], vtank, vout, triggers, bits, window=WINDOW)
     return wave, triggers, bits, vtank, result
