@@ -12,12 +12,12 @@ vtrim0 trim0 0 {vdd}
 .option method=gear reltol=1e-4 itl1=1000
 .control
 save i(vsup) v(trig) v(vdd)
-tran 1p 10n 0 2p
+tran 1p 30n 0 2p
 meas tran t_trig when v(trig)='vdd/2' rise=1
 meas tran i_before avg i(vsup) from=0 to=0.2n
-meas tran i_after avg i(vsup) from=9.5n to=10n
+meas tran i_after avg i(vsup) from=29.5n to=30n
 meas tran supply avg v(vdd) from=0 to=0.2n
-meas tran charge integ i(vsup) from=$&t_trig to=10n
+meas tran charge integ i(vsup) from=$&t_trig to=30n
 let energy_pj = -charge*supply*1e12
 let idle_ua = -i_before*1e6
 let settled_ua = -i_after*1e6
