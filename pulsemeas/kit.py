@@ -37,7 +37,7 @@ def write_spiceinit(folder):
 def corner_header(name, vdd=None, temp=None):
     corner = CORNERS[name]
     models = pdk_root() / "libs.tech" / "ngspice" / "models"
-    res = {"typ": "typ"}.get(corner.get("res", "typ"), corner.get("res", "typ"))
+    res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
     lines = [
         f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",

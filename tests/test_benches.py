@@ -77,3 +77,49 @@ def test_no_trigger_fails():
     t = np.linspace(0, 10e-9, 101)
     with pytest.raises(SystemExit):
         post.triggers_and_bits({"time": t, "v(trig)": 0 * t, "v(pol)": 0 * t}, 1.2)
+
+
+# TRIM SEARCH
+
+pulse = load("pulse")
+
+
+class FakeBand:
+    def __init__(self, fc):
+        self.fc = fc
+
+
+def fake_fire(frequencies, calls):
+    def fire(env, folder, code, vdd, temp, name):
+        calls.append(code)
+        return {"band": FakeBand(frequencies[code])}
+    return fire
+
+
+@pytest.mark.parametrize("frequencies, best", [
+    ([8.6e9, 8.45e9, 8.3e9, 8.12e9, 7.97e9, 7.85e9, 7.7e9, 7.55e9], 4),
+    ([8.6e9, 8.45e9, 8.3e9, 8.03e9, 7.88e9, 7.85e9, 7.7e9, 7.55e9], 3),
+])
+def test_search_brackets_the_target_from_either_side(monkeypatch, frequencies, best):
+    for estimate_offset in (-2, 2):
+        calls = []
+        monkeypatch.setattr(pulse, "fire", fake_fire(frequencies, calls))
+        resonance = {code: frequencies[min(7, max(0, code + estimate_offset))] for code in range(8)}
+        assert pulse.search({}, ".", resonance) == best
+        assert best in calls and len(calls) <= 4
+
+
+def test_trim_bits_order():
+    assert pulse.trim_bits(6) == [0, 1, 1]
+    assert pulse.trim_bits(1) == [1, 0, 0]
+
+
+def test_conditions_must_show_the_override():
+    good = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nsupply_v = 1.2\n"
+    pulse.check_conditions(good, "deck", 1.2, 27.0)
+    with pytest.raises(SystemExit):
+        pulse.check_conditions(good.replace("TEMP = 27", "TEMP = -20"), "deck", 1.2, 27.0)
+    with pytest.raises(SystemExit):
+        pulse.check_conditions(good.replace("1.2", "1.08"), "deck", 1.2, 27.0)
+    with pytest.raises(SystemExit):
+        pulse.check_conditions("Doing analysis at TEMP = 27.000000\n", "deck", 1.2, 27.0)
