@@ -38,7 +38,7 @@ All figures are from ngspice on the schematic, with the core's wire loads estima
 | Idle current, en high (project row) | at most 2 uA | 0.011 uA | | |
 | Output after en returns (project row) | at most 15 mV | | | 0.0002 mV |
 
-(1) From `signoff sim signoff/pulser.toml energy` on 2026-12-21 after commit b3706f1, with the supply charge integrated for 30 ns after the trigger. At 30 ns the supply still draws 0.24 uA above its idle value, and the stretch from 10 to 30 ns added 0.01 pJ. The CI run of b3706f1 integrated only 10 ns and gave 14.91 pJ.
+(1) From the CI run of commit 90d0be2 on 2026-12-21, whose benches integrate the supply charge for 30 ns after the trigger. At 30 ns the supply still draws 0.24 uA above its idle value, and the stretch from 10 to 30 ns adds 0.01 pJ. Every other figure of that run equals the one in the table.
 
 The pulse at the typical corner (waveform and energy spectrum, from the same CI run):
 
@@ -58,7 +58,7 @@ The tests (measurement code, bench generators, gm/ID tables) run with
 
 The project needs `ngspice` (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/pulser.toml` runs every bench at the typical, slow and fast corners and with mismatch, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/.
 
-The CI run of commit b3706f1 took 580 s of wall time on 8 cores (about 46 minutes of CPU), against an aim of 30 minutes. The pattern bench took about 8 minutes a corner on one thread.
+The CI run of commit b3706f1 took 580 s of wall time on 8 cores (about 46 minutes of CPU), and that of 90d0be2 took 544 s, against an aim of 30 minutes. The pattern bench took about 8 minutes a corner on one thread.
 
 ## Blocks
 
