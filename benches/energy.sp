@@ -9,7 +9,6 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 {vdd}
 vtrim0 trim0 0 {vdd}
 
-.option method=gear reltol=1e-4 itl1=1000
 .control
 save i(vsup) v(trig) v(vdd)
 tran 1p 30n 0 2p

@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pulsemeas.envelope import crossing, envelope  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
+from pulsemeas.kit import operating_point_fell_back  # noqa: E402
 from pulsemeas.polarity import judge_pattern  # noqa: E402
 from pulsemeas.residual import residual_pct  # noqa: E402
 from pulsemeas.waveform import read_wrdata  # noqa: E402
@@ -21,8 +22,7 @@ def check_operating_point(folder):
     log = Path(folder, "run.log")
     if not log.exists():
         sys.exit(f"post: no simulator log in {folder}")
-    text = log.read_text(errors="replace").lower()
-    if "transient op" in text:
+    if operating_point_fell_back(log.read_text(errors="replace")):
         sys.exit("post: the operating point fell back to a transient one, so the flip-flops may be metastable")
 
 

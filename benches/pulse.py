@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pulsemeas.envelope import crossing, peak, t90  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
-from pulsemeas.kit import pdk_root, write_spiceinit  # noqa: E402
+from pulsemeas.kit import operating_point_fell_back, pdk_root, write_spiceinit  # noqa: E402
 from pulsemeas.spectrum import band_edges  # noqa: E402
 from pulsemeas.waveform import read_wrdata  # noqa: E402
 
@@ -48,7 +48,7 @@ def run(folder, name, deck):
     text = log.read_text(errors="replace")
     if done.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
         sys.exit(f"pulse: ngspice failed in {name}, see {log}")
-    if "transient op" in text.lower():
+    if operating_point_fell_back(text):
         sys.exit(f"pulse: operating point fell back to a transient one in {name}")
     return text
 
@@ -84,7 +84,6 @@ vtrim0 trim0 0 {{vdd*(code-2*floor(code/2))}}
 vtrim1 trim1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 vtrim2 trim2 0 {{vdd*floor(code/4)}}
 iac tp tn dc 0 ac 1
-.option itl1=1000
 .control
 set wr_singlescale
 set wr_vecnames
@@ -114,7 +113,6 @@ ven en_src 0 {{vdd}}
 vtrim2 trim2 0 {v2}
 vtrim1 trim1 0 {v1}
 vtrim0 trim0 0 {v0}
-.option method=gear reltol=1e-4 itl1=1000
 .control
 save v(trig) v(outp) v(outn) v(vdd)
 tran 1p {stop} 0 1p

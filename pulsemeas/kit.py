@@ -47,3 +47,8 @@ def corner_header(name, vdd=None, temp=None):
         f".param vdd={corner['vdd'] if vdd is None else vdd}",
     ]
     return "\n".join(lines)
+
+
+def operating_point_fell_back(log_text):
+    """True when ngspice replaced a failed operating point by a transient one."""
+    return "transient op" in log_text.lower()
