@@ -16,6 +16,7 @@ from pulsemeas.waveform import read_wrdata  # noqa: E402
 
 CARRIER_PERIOD = 125e-12
 WINDOW = 2.2e-9
+WAKE_WAIT = 0.5e-6
 
 
 def check_operating_point(folder):
@@ -75,9 +76,45 @@ def kick(folder, vdd):
     emit("kick_mv", 1e3 * min(rings))
 
 
+def wakeup(folder, vdd):
+    names = ["v(en)", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "vtank", "v(iref)",
+             "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
+    wave = read_wrdata(Path(folder, "wakeup.txt"), names)
+    t = wave["time"]
+    triggers, bits = triggers_and_bits(wave, vdd)
+    if bits != [1]:
+        sys.exit(f"post: the wake-up record needs one pol-high trigger, found bits {bits}")
+    trigger = triggers[0]
+
+    # ENABLE EDGE
+    if wave["v(en)"][0] > vdd / 2:
+        sys.exit("post: en is high at the start, so the record does not start from the off state")
+    try:
+        enable = crossing(t, wave["v(en)"], vdd / 2, rising=True)
+    except ValueError:
+        sys.exit("post: en never rises")
+    wait = trigger - enable
+    if not 0 < wait <= WAKE_WAIT + 1e-9:
+        sys.exit(f"post: the trigger comes {1e9 * wait:.1f} ns after en, not within the 500 ns wait")
+
+    # FIRST PULSE
+    vout = wave["v(outp)"] - wave["v(outn)"]
+    result = judge_pattern(t, wave["vtank"], vout, triggers, bits, window=WINDOW)
+
+    # BIAS LINES
+    # Every line settles to the reference diode's voltage, which en does not move.
+    settled = np.interp(enable - 1e-9, t, wave["v(iref)"])
+    emit("wait_ns", 1e9 * wait)
+    emit("vpk_mv", 1e3 * result["peak_out"][0])
+    emit("polarity_errors", result["polarity_errors"], "{:d}")
+    for line in ("tail", "buf", "dly"):
+        value = np.interp(trigger - 1e-9, t, wave[f"v(xdut.vb_{line})"])
+        emit(f"vb_{line}_error_mv", 1e3 * (value - settled))
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("pattern", "kick", "opcheck"):
-        sys.exit("usage: post.py pattern|kick|opcheck")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("pattern", "kick", "wakeup", "opcheck"):
+        sys.exit("usage: post.py pattern|kick|wakeup|opcheck")
     folder = os.environ.get("SIGNOFF_DIR") or "."
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     check_operating_point(folder)
@@ -85,7 +122,7 @@ def main():
         return
     if not np.isfinite(vdd):
         sys.exit("post: SIGNOFF_VDD is not set")
-    {"pattern": pattern, "kick": kick}[sys.argv[1]](folder, vdd)
+    {"pattern": pattern, "kick": kick, "wakeup": wakeup}[sys.argv[1]](folder, vdd)
 
 
 if __name__ == "__main__":

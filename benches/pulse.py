@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pulsemeas.envelope import crossing, peak, t90  # noqa: E402
+from pulsemeas.envelope import crossing, highest, peak, t90  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import operating_point_fell_back, pdk_root, write_spiceinit  # noqa: E402
 from pulsemeas.spectrum import band_edges  # noqa: E402
@@ -75,10 +75,10 @@ iref_src refsup iref 10u
 ven en 0 {{vdd}}
 xbias iref en vb_tail vb_buf vb_dly vdd 0 bias_gen
 xcore tp tn cs 0 0 trim0 trim1 trim2 0 pulser_core
-xind tp tn vdd tank_ind
+xind tp tn vdd 0 tank_ind
 xbuf tp tn 0 vb_buf outp outn vdd 0 out_buf
-cwire_tp tp 0 20f
-cwire_tn tn 0 20f
+cwire_tp tp 0 10f
+cwire_tn tn 0 10f
 itail cs 0 {tail}
 vtrim0 trim0 0 {{vdd*(code-2*floor(code/2))}}
 vtrim1 trim1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
@@ -114,14 +114,14 @@ vtrim2 trim2 0 {v2}
 vtrim1 trim1 0 {v1}
 vtrim0 trim0 0 {v0}
 .control
-save v(trig) v(outp) v(outn) v(vdd)
+save v(trig) v(outp) v(outn) v(vdd) v(xdut.tp) v(xdut.tn)
 tran 1p {stop} 0 1p
 meas tran supply_v avg v(vdd) from=0 to=0.2n
 echo "supply_v = $&supply_v"
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata {wave} v(trig) v(outp) v(outn)
+wrdata {wave} v(trig) v(outp) v(outn) v(xdut.tp) v(xdut.tn)
 .endc
 .end
 """
@@ -157,7 +157,9 @@ def fire(env, folder, code, vdd, temp, name):
     vout = data["v(outp)"] - data["v(outn)"]
     t_trig = crossing(t, data["v(trig)"], vdd / 2, rising=True)
     band = band_edges(t, vout, t_trig, record=RECORD)
-    return {"band": band, "vpk": peak(t, vout, t_trig, t_trig + RECORD), "t90": t90(t, vout, t_trig)}
+    tank_top = highest(t, [data["v(xdut.tp)"], data["v(xdut.tn)"]])
+    return {"band": band, "vpk": peak(t, vout, t_trig, t_trig + RECORD), "t90": t90(t, vout, t_trig),
+            "tank_top": tank_top}
 
 
 def search(env, folder, resonance):
@@ -192,6 +194,7 @@ def main():
     emit("bw_ghz", band.bw / 1e9)
     emit("vpk_mv", 1e3 * result["vpk"])
     emit("t90_ns", 1e9 * result["t90"])
+    emit("tank_vmax_v", result["tank_top"])
 
 
 if __name__ == "__main__":

@@ -67,8 +67,12 @@ xs2prep1 s2pre half3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds s2 on after ha
 xs2prep2 s2pre half1 vdd vdd sg13_lv_pmos w=1.62u l=0.13u  ; 80 ps from half1 to the s2 current
 xs2pren1 s2pre half3 s2pres vss sg13_lv_nmos w=0.42u l=0.13u  ; series pair sets the s2 off delay
 xs2pren2 s2pres half1 vss vss sg13_lv_nmos w=0.57u l=0.13u  ; series pair sets the s2 off delay
-xs4prep s4pre half2 vdd vdd sg13_lv_pmos w=1.63u l=0.13u  ; 80 ps from half2 to the s4 current
-xs4pren s4pre half2 vss vss sg13_lv_nmos w=0.47u l=0.13u  ; sets the s4 off delay
+* half1 releases s4 as well, just after s8, so the tank peaks as s8 lets go
+* instead of creeping up on the 7-unit plateau.
+xs4prep1 s4pres half1 vdd vdd sg13_lv_pmos w=3.3u l=0.13u  ; series pair, twice the single 1.63 um pull-up
+xs4prep2 s4pre half2 s4pres vdd sg13_lv_pmos w=3.3u l=0.13u  ; series pair, twice the single 1.63 um pull-up
+xs4pren1 s4pre half2 vss vss sg13_lv_nmos w=0.47u l=0.13u  ; sets the s4 off delay from tap1
+xs4pren2 s4pre half1 vss vss sg13_lv_nmos w=0.47u l=0.13u  ; releases s4 just after s8
 xs8prep1 s8pres half1 vdd vdd sg13_lv_pmos w=11.8u l=0.13u  ; series pair, 80 ps from half3 to the s8 current
 xs8prep2 s8pre half3 s8pres vdd sg13_lv_pmos w=11.8u l=0.13u  ; series pair, 80 ps from half3 to the s8 current
 xs8pren1 s8pre half1 vss vss sg13_lv_nmos w=2.17u l=0.13u  ; sets the s8 off delay
@@ -101,13 +105,13 @@ xd2s d2s vb_dly vss vss sg13_lv_nmos w=2.2u l=0.3u  ; starved like tap2 so d2 fa
 
 * TAIL STEPS
 xs1sw cs s1 s1m vss sg13_lv_nmos w=4u l=0.13u  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs1m s1m vb_tail vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2  ; 6.4 um a unit gives 160 uA at cs 0.35 V, 25 uA/um at the lower vds
+xs1m s1m vb_tail vss vss sg13_lv_nmos w=6.08u l=0.13u ng=2  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
 xs2sw cs s2 s2m vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs2m s2m vb_tail vss vss sg13_lv_nmos w=12.8u l=0.13u ng=4  ; 6.4 um a unit gives 160 uA at cs 0.35 V, 25 uA/um at the lower vds
+xs2m s2m vb_tail vss vss sg13_lv_nmos w=12.16u l=0.13u ng=4  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
 xs4sw cs s4 s4m vss sg13_lv_nmos w=16u l=0.13u ng=4  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs4m s4m vb_tail vss vss sg13_lv_nmos w=25.6u l=0.13u ng=8  ; 6.4 um a unit gives 160 uA at cs 0.35 V, 25 uA/um at the lower vds
+xs4m s4m vb_tail vss vss sg13_lv_nmos w=24.32u l=0.13u ng=8  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
 xs8sw cs s8 s8m vss sg13_lv_nmos w=32u l=0.13u ng=8  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs8m s8m vb_tail vss vss sg13_lv_nmos w=51.2u l=0.13u ng=16  ; 6.4 um a unit gives 160 uA at cs 0.35 V, 25 uA/um at the lower vds
+xs8m s8m vb_tail vss vss sg13_lv_nmos w=48.64u l=0.13u ng=16  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
 
 * WINDOW
 xrunbn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u  ; drives the 2 um stretch pull-up

@@ -1,7 +1,12 @@
-.subckt tank_ind tp tn ct
+.subckt tank_ind tp tn ct vss
 * 2.0 nH differential, 10 ohm series loss in all (Q of 10 at 8 GHz)
 lp tp xp 1.0n
-rp xp ct 5
+rp xp mid 5
 ln tn xn 1.0n
-rn xn ct 5
+rn xn mid 5
+
+* CENTRE-TAP FEED
+* The feed damps the common-mode ring that the tail steps excite and drops the
+* tank's common mode while the tail draws, which keeps the ff tank node under 1.6 V.
+xfeed mid ct vss rsil w=4u l=7.5u  ; 15 ohm at typ, 4 um wide for the 3 mA peak
 .ends tank_ind

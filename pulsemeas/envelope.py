@@ -26,6 +26,17 @@ def peak(t, v, t_from=None, t_to=None):
     return float(np.max(np.abs(np.asarray(v, dtype=float)[keep])))
 
 
+def highest(t, nodes, t_from=None, t_to=None):
+    """Highest value that any of the node voltages reaches between t_from and t_to."""
+    if not nodes:
+        raise ValueError("no node voltages given")
+    keep = _window(t, t_from, t_to)
+    tops = [np.max(np.asarray(v, dtype=float)[keep]) for v in nodes]
+    if not all(np.isfinite(tops)):
+        raise ValueError("a node voltage is not finite")
+    return float(max(tops))
+
+
 def t90(t, v, t_trigger, dt=1e-12):
     """Time from t_trigger until the envelope of v first reaches 90% of its peak.
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pulsemeas.envelope import crossing, envelope, peak, t90
+from pulsemeas.envelope import crossing, envelope, highest, peak, t90
 from pulsemeas.figures import emit
 from pulsemeas.polarity import correlation_sign, first_lobe_sign, judge_pattern
 from pulsemeas.residual import residual_pct, residual_terms
@@ -176,6 +176,32 @@ def test_peak_uses_window():
     assert peak(t, v) == pytest.approx(1.0, rel=0.01)
     with pytest.raises(ValueError):
         peak(t, v, 7e-9, 8e-9)
+
+
+def test_highest_node_either_order():
+    t = ragged_time(4e-9)
+    common = 1.2
+    tp = common + gaussian_burst(t, 2e-9, 0.2e-9, 0.3)
+    tn = common - 0.5 * gaussian_burst(t, 2e-9, 0.2e-9, 0.3)
+    assert highest(t, [tp, tn]) == pytest.approx(1.5, abs=2e-3)
+    assert highest(t, [tn, tp]) == pytest.approx(1.5, abs=2e-3)
+    assert highest(t, [tn]) == pytest.approx(1.35, abs=0.01)
+
+
+def test_highest_is_signed_not_magnitude():
+    t = ragged_time(2e-9)
+    v = -2.0 + 0.1 * np.sin(2 * np.pi * 8e9 * t)
+    assert highest(t, [v]) == pytest.approx(-1.9, abs=2e-3)
+
+
+def test_highest_rejects_bad_input():
+    t = ragged_time(2e-9)
+    with pytest.raises(ValueError):
+        highest(t, [])
+    with pytest.raises(ValueError):
+        highest(t, [np.full_like(t, np.nan)])
+    with pytest.raises(ValueError):
+        highest(t, [np.zeros_like(t)], 3e-9, 4e-9)
 
 
 def test_crossing_direction():

@@ -1,0 +1,204 @@
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pulsemeas.waveform import WaveformError
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.08
+F0 = 8e9
+EN_EDGE = 10e-9
+TRIGGER = 510e-9
+SETTLED = 0.7
+COLUMNS = ["time", "v(en)", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "vtank",
+           "v(iref)", "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
+
+
+def load_post():
+    spec = importlib.util.spec_from_file_location("post", ROOT / "benches" / "post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+post = load_post()
+
+
+# RECORDS
+
+def edge(t, at, low, high, width=50e-12):
+    return low + (high - low) * np.clip((t - at) / width, 0, 1)
+
+
+def burst(t, start, amplitude, negative=1.0, positive=1.0):
+    """Carrier that starts positive at start, ramps up, holds amplitude for 0.8 ns and decays.
+
+    The flat top puts the largest |v| exactly at amplitude, times the scale of
+    its half-waves.
+    """
+    x = t - start
+    envelope = np.interp(x, [0, 0.5e-9, 1.3e-9, 2.0e-9], [0.15, 1.0, 1.0, 0.05], left=0, right=0.05)
+    wave = amplitude * envelope * np.sin(2 * np.pi * F0 * x)
+    return np.where(wave < 0, negative * wave, positive * wave)
+
+
+def record(trigger=TRIGGER, en_edge=EN_EDGE, pol=VDD, en_start=0.0, tank_sign=1, out_sign=1,
+           vpk=0.2, negative=1.0, positive=1.0, errors=(-3e-3, 2e-3, 7e-3)):
+    # 1 ps around both edges, 0.25 ns elsewhere, on a 0.1 ps lattice
+    t = np.concatenate((np.arange(0, trigger, 0.25e-9), np.arange(en_edge, en_edge + 1e-9, 1e-12),
+                        np.arange(trigger - 1e-9, trigger + 10e-9, 1e-12)))
+    t = np.unique(np.round(t / 1e-13).astype(np.int64)) * 1e-13
+
+    en = edge(t, en_edge, en_start, VDD)
+    trig = edge(t, trigger, 0, VDD) - edge(t, trigger + 2e-9, 0, VDD)
+    pulse_start = trigger + 0.15e-9
+    vtank = tank_sign * burst(t, pulse_start, 0.55)
+    vout = out_sign * burst(t, pulse_start, vpk, negative, positive)
+
+    # Lines sit at vss (vdd for vb_dly) while en is low and at their errors after it.
+    tail = np.where(t < en_edge, 0.0, SETTLED + errors[0])
+    buf = np.where(t < en_edge, 0.0, SETTLED + errors[1])
+    dly = np.where(t < en_edge, VDD, SETTLED + errors[2])
+    # The reference sags while it charges the lines and is still 1.6 mV low at the trigger.
+    iref = SETTLED - np.where(t < en_edge, 0.0, 0.02 * np.exp(-(t - en_edge) / 200e-9))
+    columns = [t, en, trig, np.full_like(t, pol), 0.9 + vout / 2, 0.9 - vout / 2, vtank,
+               iref, tail, buf, dly]
+    return np.column_stack(columns)
+
+
+def write(folder, data, columns=COLUMNS):
+    np.savetxt(Path(folder, "wakeup.txt"), data, fmt="%.9e", header=" ".join(columns), comments="")
+    Path(folder, "run.log").write_text("Initial Transient Solution\nNo. of Data Rows : 10\n")
+
+
+def figures(capsys, folder):
+    post.wakeup(folder, VDD)
+    out = capsys.readouterr().out
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+# PULSE AND POLARITY
+
+def test_right_polarity(tmp_path, capsys):
+    write(tmp_path, record())
+    result = figures(capsys, tmp_path)
+    assert result["polarity_errors"] == 0
+    assert result["vpk_mv"] == pytest.approx(200, rel=0.01)
+    assert result["wait_ns"] == pytest.approx(500, abs=0.05)
+
+
+def test_wrong_polarity(tmp_path, capsys):
+    write(tmp_path, record(tank_sign=-1, out_sign=-1))
+    result = figures(capsys, tmp_path)
+    assert result["polarity_errors"] == 1
+    assert result["vpk_mv"] == pytest.approx(200, rel=0.01)
+
+
+def test_polarity_is_read_on_the_tank(tmp_path, capsys):
+    write(tmp_path, record(tank_sign=-1, out_sign=1))
+    assert figures(capsys, tmp_path)["polarity_errors"] == 1
+
+
+@pytest.mark.parametrize("vpk", [0.1, 0.2, 0.4])
+def test_peak_follows_the_output(tmp_path, capsys, vpk):
+    write(tmp_path, record(vpk=vpk))
+    assert figures(capsys, tmp_path)["vpk_mv"] == pytest.approx(1e3 * vpk, rel=0.01)
+
+
+@pytest.mark.parametrize("negative, positive", [(1.2, 1.0), (1.0, 1.2)])
+def test_peak_takes_the_larger_half_wave(tmp_path, capsys, negative, positive):
+    write(tmp_path, record(negative=negative, positive=positive))
+    assert figures(capsys, tmp_path)["vpk_mv"] == pytest.approx(240, rel=0.01)
+
+
+# BIAS LINES
+
+def test_line_errors_against_the_reference(tmp_path, capsys):
+    write(tmp_path, record(errors=(-3e-3, 2e-3, 7e-3)))
+    result = figures(capsys, tmp_path)
+    assert result["vb_tail_error_mv"] == pytest.approx(-3, abs=0.01)
+    assert result["vb_buf_error_mv"] == pytest.approx(2, abs=0.01)
+    assert result["vb_dly_error_mv"] == pytest.approx(7, abs=0.01)
+
+
+# BENCH SET-UP
+
+def test_late_trigger_fails(tmp_path):
+    write(tmp_path, record(trigger=610e-9))
+    with pytest.raises(SystemExit):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_enable_high_at_start_fails(tmp_path):
+    write(tmp_path, record(en_start=VDD))
+    with pytest.raises(SystemExit):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_pol_low_fails(tmp_path):
+    write(tmp_path, record(pol=0.0))
+    with pytest.raises(SystemExit):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_no_trigger_fails(tmp_path):
+    data = record()
+    data[:, COLUMNS.index("v(trig)")] = 0.0
+    write(tmp_path, data)
+    with pytest.raises(SystemExit):
+        post.wakeup(tmp_path, VDD)
+
+
+# BROKEN FILES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_missing_column_fails(tmp_path):
+    write(tmp_path, np.delete(record(), COLUMNS.index("vtank"), axis=1),
+          [name for name in COLUMNS if name != "vtank"])
+    with pytest.raises(WaveformError):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_garbled_row_fails(tmp_path):
+    write(tmp_path, record())
+    path = tmp_path / "wakeup.txt"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError):
+        post.wakeup(tmp_path, VDD)
+
+
+# COMMAND LINE
+
+def run_post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "wakeup"],
+                          env=env, capture_output=True, text=True)
+
+
+def test_command_prints_the_figures(tmp_path):
+    write(tmp_path, record())
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "polarity_errors = 0" in done.stdout.splitlines()
+    assert any(line.startswith("vpk_mv = ") for line in done.stdout.splitlines())
+
+
+def test_command_fails_on_truncated_file(tmp_path):
+    write(tmp_path, record())
+    path = tmp_path / "wakeup.txt"
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2].rsplit(" ", 1)[0] + "\n")
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "vpk_mv" not in done.stdout
