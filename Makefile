@@ -4,7 +4,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/pulser.toml
 PULSE_RUN := build/signoff/pulser.sim.pulse/spec/pulse/typ
 
-.PHONY: all venv gmid test pulse signoff pending clean
+.PHONY: all venv gmid test pulse signoff crossings pending clean
 
 all: gmid
 
@@ -28,6 +28,10 @@ pulse: venv
 
 signoff: gmid
 	signoff run $(CONFIG)
+
+# Runs outside CI, about ten minutes on four cores; writes doc/crossings.md.
+crossings: venv layout
+	$(PYTHON) benches/crossings.py -j 4
 
 pending:
 	@cat signoff/pending

@@ -1,6 +1,6 @@
 .subckt bias_gen iref en vb_tail vb_buf vb_dly vdd vss
 * REFERENCE
-xref iref iref vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1  ; long l puts the short tail devices' current up when hot and down at ff, 0.62 V at typ like the first reference
+xref iref iref vss vss sg13_lv_nmos w=0.25u l=0.3u ng=1  ; long l like the starving devices, 0.62 V at typ, so the short tail devices carry less at ff
 
 * ENABLE INVERTER
 xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static node, minimum leakage

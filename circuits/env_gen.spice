@@ -105,13 +105,13 @@ xd2s d2s vb_dly vss vss sg13_lv_nmos w=2.2u l=0.3u  ; starved like tap2 so d2 fa
 
 * TAIL STEPS
 xs1sw cs s1 s1m vss sg13_lv_nmos w=4u l=0.13u  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs1m s1m vb_tail vss vss sg13_lv_nmos w=6.08u l=0.13u ng=2  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
+xs1m s1m vb_tail vss vss sg13_lv_nmos w=5.93u l=0.13u ng=2  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
 xs2sw cs s2 s2m vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs2m s2m vb_tail vss vss sg13_lv_nmos w=12.16u l=0.13u ng=4  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
+xs2m s2m vb_tail vss vss sg13_lv_nmos w=11.86u l=0.13u ng=4  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
 xs4sw cs s4 s4m vss sg13_lv_nmos w=16u l=0.13u ng=4  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs4m s4m vb_tail vss vss sg13_lv_nmos w=24.32u l=0.13u ng=8  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
+xs4m s4m vb_tail vss vss sg13_lv_nmos w=23.72u l=0.13u ng=8  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
 xs8sw cs s8 s8m vss sg13_lv_nmos w=32u l=0.13u ng=8  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs8m s8m vb_tail vss vss sg13_lv_nmos w=48.64u l=0.13u ng=16  ; 6.08 um a unit, about 150 uA, keeps the ff tank node under 1.6 V
+xs8m s8m vb_tail vss vss sg13_lv_nmos w=47.44u l=0.13u ng=16  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
 
 * WINDOW
 xrunbn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u  ; drives the 2 um stretch pull-up
