@@ -29,9 +29,9 @@ pulse: venv
 signoff: gmid
 	signoff run $(CONFIG)
 
-# Runs outside CI, about ten minutes on four cores; writes doc/crossings.md.
+# Runs outside CI, about seven minutes on seven cores, and writes doc/crossings.md.
 crossings: venv layout
-	$(PYTHON) benches/crossings.py -j 4
+	$(PYTHON) benches/crossings.py -j 7
 
 pending:
 	@cat signoff/pending

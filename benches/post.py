@@ -112,9 +112,100 @@ def wakeup(folder, vdd):
         emit(f"vb_{line}_error_mv", 1e3 * (value - settled))
 
 
+POLSWEEP_SPAN = 4e-9
+PIN_WINDOW = 0.3e-9
+
+
+def level_crossings(t, v, level):
+    """Times of every crossing of level, and whether each one rises."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    index = np.flatnonzero((v[:-1] < 0) != (v[1:] < 0))
+    share = -v[index] / (v[index + 1] - v[index])
+    return t[index] + share * (t[index + 1] - t[index]), v[index + 1] >= 0
+
+
+def judge_polsweep(wave, vdd):
+    """Kick gates, tank ring and output peak after each trigger of a pol sweep."""
+    t = wave["time"]
+    triggers, _ = triggers_and_bits(wave, vdd)
+    edges, rising = level_crossings(t, wave["v(pol)"], vdd / 2)
+    tu, env = envelope(t, wave["vtank"])
+    vout = wave["v(outp)"] - wave["v(outn)"]
+    rows = []
+    for k, trigger in enumerate(triggers):
+        stop = trigger + POLSWEEP_SPAN
+        if k + 1 < len(triggers):
+            stop = min(stop, triggers[k + 1])
+        if stop > t[-1]:
+            sys.exit(f"post: the record ends before the kick window of the trigger at {trigger:g} s")
+        near = np.flatnonzero(np.abs(edges - trigger) < 1e-9)
+        if near.size != 1:
+            sys.exit(f"post: {near.size} pol edges within 1 ns of the trigger at {trigger:g} s, expected one")
+        keep = (t >= trigger) & (t <= stop)
+        peaks = {side: float(np.max(wave[f"v(xdut.{side})"][keep])) for side in ("kp", "kn")}
+        fired = [side for side, value in peaks.items() if value > vdd / 2]
+        row = {"trigger": trigger, "offset": float(edges[near[0]] - trigger), "rising": bool(rising[near[0]]),
+               "kp": peaks["kp"], "kn": peaks["kn"], "fired": len(fired), "ring": None,
+               "out": float(np.max(np.abs(vout[keep])))}
+
+        # RING AFTER A SINGLE KICK
+        if len(fired) == 1:
+            gate = wave[f"v(xdut.{fired[0]})"]
+            try:
+                start = crossing(t, gate, vdd / 2, rising=True, after=trigger)
+                end = crossing(t, gate, vdd / 2, rising=False, after=start)
+            except ValueError as error:
+                sys.exit(f"post: kick gate {fired[0]} after the trigger at {trigger:g} s: {error}")
+            row["ring"] = float(np.interp(end + CARRIER_PERIOD, tu, env))
+        rows.append(row)
+
+    # PIN WINDOW
+    # Outside the set-up and hold window the kick side must follow the pin
+    # table, kn for a captured high.
+    window_errors = 0
+    for row in rows:
+        if row["fired"] != 1 or abs(row["offset"]) < PIN_WINDOW:
+            continue
+        captured_high = row["rising"] if row["offset"] < 0 else not row["rising"]
+        kicked_n = row["kn"] > row["kp"]
+        window_errors += int(captured_high != kicked_n)
+
+    rings = [row["ring"] for row in rows if row["ring"] is not None]
+    return {
+        "rows": rows,
+        "kick_faults": sum(row["fired"] != 1 for row in rows),
+        "window_errors": window_errors,
+        "gate_min": min(max(row["kp"], row["kn"]) for row in rows),
+        "gate_other_max": max(min(row["kp"], row["kn"]) for row in rows),
+        "ring_min": min(rings) if rings else None,
+        "out_min": min(row["out"] for row in rows),
+    }
+
+
+def polsweep(folder, vdd):
+    names = ["v(trig)", "v(pol)", "v(outp)", "v(outn)", "v(xdut.kp)", "v(xdut.kn)", "vtank"]
+    result = judge_polsweep(read_wrdata(Path(folder, "polsweep.txt"), names), vdd)
+    lines = ["trigger_ns offset_ps pol kp_mv kn_mv gates ring_mv out_mv"]
+    for row in result["rows"]:
+        ring = "-" if row["ring"] is None else f"{1e3 * row['ring']:.1f}"
+        lines.append(f"{1e9 * row['trigger']:.3f} {1e12 * row['offset']:.1f} {'rise' if row['rising'] else 'fall'} "
+                     f"{1e3 * row['kp']:.1f} {1e3 * row['kn']:.1f} {row['fired']} {ring} {1e3 * row['out']:.1f}")
+    Path(folder, "polsweep_table.txt").write_text("\n".join(lines) + "\n")
+    emit("triggers", len(result["rows"]), "{:d}")
+    emit("kick_faults", result["kick_faults"], "{:d}")
+    emit("window_errors", result["window_errors"], "{:d}")
+    emit("kick_gate_min_mv", 1e3 * result["gate_min"])
+    emit("kick_gate_other_max_mv", 1e3 * result["gate_other_max"])
+    emit("out_min_mv", 1e3 * result["out_min"])
+    if result["ring_min"] is None:
+        sys.exit("post: no trigger fired exactly one kick gate, so there is no ring to measure")
+    emit("ring_min_mv", 1e3 * result["ring_min"])
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("pattern", "kick", "wakeup", "opcheck"):
-        sys.exit("usage: post.py pattern|kick|wakeup|opcheck")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("pattern", "kick", "wakeup", "polsweep", "opcheck"):
+        sys.exit("usage: post.py pattern|kick|wakeup|polsweep|opcheck")
     folder = os.environ.get("SIGNOFF_DIR") or "."
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     check_operating_point(folder)
@@ -122,7 +213,7 @@ def main():
         return
     if not np.isfinite(vdd):
         sys.exit("post: SIGNOFF_VDD is not set")
-    {"pattern": pattern, "kick": kick, "wakeup": wakeup}[sys.argv[1]](folder, vdd)
+    {"pattern": pattern, "kick": kick, "wakeup": wakeup, "polsweep": polsweep}[sys.argv[1]](folder, vdd)
 
 
 if __name__ == "__main__":

@@ -2,11 +2,6 @@ first pulse 0.5 us after en rises from the off state
 .include ../circuits/pulser.spice
 .include fixture.inc
 
-* OFF STATE
-* With en low the polarity latch has a mid-rail DC solution, so it is set to
-* the pol-low state and the first pulse must flip it.
-.ic v(xdut.xkick.s1)=0 v(xdut.xkick.s2)={vdd}
-
 ven en_src 0 pwl(0 0 10n 0 10.05n {vdd})
 vtrig trig_src 0 pulse(0 {vdd} 510n 50p 50p 2n 1u)
 vpol pol_src 0 {vdd}

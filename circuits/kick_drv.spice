@@ -1,43 +1,53 @@
 .subckt kick_drv trig pol en d2 vb_dly kp kn vdd vss
 * CLOCK
-xclkbn clkb trig vss vss sg13_lv_nmos w=0.5u l=0.13u ; fanout of three into the latch gates
-xclkbp clkb trig vdd vdd sg13_lv_pmos w=1u l=0.13u ; balances xclkbn
+xclkbn clkb trig vss vss sg13_lv_nmos w=1u l=0.13u ; drives both write stacks, 3 um of gate on trig keeps the trigger edge of the delay line
+xclkbp clkb trig vdd vdd sg13_lv_pmos w=2u l=0.13u ; balances xclkbn
 
-* MASTER LATCH
-xpolbn polb pol vss vss sg13_lv_nmos w=0.15u l=0.13u ; minimum, setup time is 0.3 ns
-xpolbp polb pol vdd vdd sg13_lv_pmos w=0.25u l=0.13u ; balances xpolbn
-xm1tn polb clkb m1 vss sg13_lv_nmos w=0.3u l=0.13u ; open while trig is low
-xm1tp polb trig m1 vdd sg13_lv_pmos w=0.3u l=0.13u ; pairs with xm1tn
-xm2n m2 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives s1 through the slave gate
-xm2p m2 m1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; balances xm2n
-xm3n m3 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives s2 and the master keeper
-xm3p m3 m2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; balances xm3n
-xm3tn m3 trig m1 vss sg13_lv_nmos w=0.15u l=0.13u ; keeper loop while trig is high, minimum
-xm3tp m3 clkb m1 vdd sg13_lv_pmos w=0.15u l=0.13u ; pairs with xm3tn
-
-* SLAVE LATCH
-* Both slave nodes are written at once from m2 and m3, so the two selects settle together.
-xs1tn m2 trig s1 vss sg13_lv_nmos w=0.6u l=0.13u ; open while trig is high, 0.6 um beats the keeper
-xs1tp m2 clkb s1 vdd sg13_lv_pmos w=0.6u l=0.13u ; pairs with xs1tn
-xs2tn m3 trig s2 vss sg13_lv_nmos w=0.6u l=0.13u ; as xs1tn
-xs2tp m3 clkb s2 vdd sg13_lv_pmos w=0.6u l=0.13u ; as xs1tp
-xk1n s1 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u ; cross-coupled keeper, minimum
-xk1p s1 s2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; cross-coupled keeper, minimum
-xk2n s2 s1 vss vss sg13_lv_nmos w=0.15u l=0.13u ; cross-coupled keeper, minimum
-xk2p s2 s1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; cross-coupled keeper, minimum
+* POLARITY LATCH
+* Open while trig is low and closed by its rising edge, which is all the kick needs,
+* since trig stays high past the kick. The pair is a plain cross-coupled one with no
+* clocked device in its loop, so it regenerates as fast as the slow corner allows.
+xpolbn polb pol vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives one write stack, 2 um of gate
+xpolbp polb pol vdd vdd sg13_lv_pmos w=1u l=0.13u ; balances xpolbn
+xlan la lb vss vss sg13_lv_nmos w=1u l=0.13u ; latch pair, small beside its own load of filter and write drains
+xlap la lb vdd vdd sg13_lv_pmos w=1u l=0.13u ; as xlan, weak so that a write stack overpowers it
+xlbn lb la vss vss sg13_lv_nmos w=1u l=0.13u ; as xlan
+xlbp lb la vdd vdd sg13_lv_pmos w=1u l=0.13u ; as xlap
+xwa1 la pol wa vss sg13_lv_nmos w=2u l=0.13u ; two in series pull la well under the trip against xlap
+xwa2 wa clkb vss vss sg13_lv_nmos w=2u l=0.13u ; as xwa1
+xwb1 lb polb wb vss sg13_lv_nmos w=2u l=0.13u ; as xwa1
+xwb2 wb clkb vss vss sg13_lv_nmos w=2u l=0.13u ; as xwa1
 
 * SIDE SELECT
-xselnn seln s2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; seln is the captured pol, 7 um of gate
-xselnp seln s2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; rising select settles about 70 ps before d2 at slow
-xselpn selp s1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xselnn
-xselpp selp s1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ; as xselnp
+* A filter pulls fnb low only while lb is a threshold above la, and fpb only while la
+* is a threshold above lb, so a latch that hangs leaves both selects down rather than
+* both up. The low-trip select inverters drop the old select as soon as the latch
+* starts to move.
+xfnn fnb lb la vss sg13_lv_nmos w=0.5u l=0.13u ; filter, small so its charge cannot flip the latch
+xfnp fnb lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; restores fnb when lb falls, as xfnn
+xfpn fpb la lb vss sg13_lv_nmos w=0.5u l=0.13u ; as xfnn
+xfpp fpb la vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; as xfnp
+xselnn seln fnb vss vss sg13_lv_nmos w=1.2u l=0.13u ; low trip, seln falls while fnb is still near the rail
+xselnp seln fnb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; rises into 13 um of gate well ahead of d2 when pol meets its set-up time
+xselpn selp fpb vss vss sg13_lv_nmos w=1.2u l=0.13u ; as xselnn
+xselpp selp fpb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ; as xselnp
 
 * PULSE TIMER
-* x falls at the starved rate once d2 rises, and late ends the kick when x has crossed the
-* trip of its gate. The late pull-down also waits for gn and gp, so the header cannot come
-* back on while a drive gate is still low after d2 falls.
+* x falls at the starved rate once d2 rises and a side is selected, and late ends the
+* kick when x has crossed the trip of its gate. x is restored whenever no side is
+* selected and is held weakly until a kick gate rises, so a latch that settles after
+* d2 still gets its kick on one side. The late pull-down also waits for gn and gp,
+* so the header cannot come back on while a drive gate is still low after d2 falls.
 xxp x d2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; restores x after d2 falls, off the d2 critical load
-xxn x d2 xs vss sg13_lv_nmos w=1u l=0.13u ; switch, stays in triode at 200 uA
+xxn x d2 xd vss sg13_lv_nmos w=1.25u l=0.13u ; switch in triode, widened to make up for xxdn and the restore drains on x
+xxdn xd seln xs vss sg13_lv_nmos w=6u l=0.13u ; wide so a full select adds little to the switch
+xxdp xd selp xs vss sg13_lv_nmos w=6u l=0.13u ; as xxdn
+xxh1 xh kn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ; holds x against a half-on select, weak beside the starved pull-down
+xxh2 x kp xh vdd sg13_lv_pmos w=0.2u l=0.13u ; as xxh1
+xxr1 xr1 seln vdd vdd sg13_lv_pmos w=0.35u l=0.13u ; restores x while neither side is selected, small to spare x
+xxr2 x selp xr1 vdd sg13_lv_pmos w=0.35u l=0.13u ; as xxr1
+xxr3 xr2 selp vdd vdd sg13_lv_pmos w=0.35u l=0.13u ; mirrors xxr1 and xxr2, so both sides see the same load on x
+xxr4 x seln xr2 vdd sg13_lv_pmos w=0.35u l=0.13u ; as xxr3
 xxs xs vb_dly vss vss sg13_lv_nmos w=10u l=0.13u ; 200 uA at 20 uA/um sets the width
 xxf1 x late xf vss sg13_lv_nmos w=2u l=0.13u ; snaps x low once late starts to rise
 xxf2 xf d2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; releases the snap when d2 falls

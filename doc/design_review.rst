@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pulser was reviewed before design work, from the requirements and the plan alone, by reading and hand calculation. A second reading of the plan added one case on the kick timing (R2-1), and the first whole-pulser runs changed the architecture in two places, which are reviewed here as well (A1 and A2). Each finding is kept with its failing case, its severity, the fix taken into the design, and the test or run that covers it. The status column says whether that test or run exists in the project now or comes with a later part.
+The plan of the pulser was reviewed before design work, from the requirements and the plan alone, by reading and hand calculation. A second reading of the plan added one case on the kick timing (R2-1), and the first whole-pulser runs changed the architecture in two places, which are reviewed here as well (A1 and A2). The first whole circuit was then reviewed from its netlists, benches and CI waveforms, a clean-clone run and short probe runs of bad inputs and mode changes (FC1 to FC8). Closing those findings changed the architecture in three more places (A3 to A5). Each finding is kept with its failing case, its severity, the fix taken into the design, and the test or run that covers it. The status column says whether that test or run exists in the project now or comes with a later part.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ The plan of the pulser was reviewed before design work, from the requirements an
      - The first node budget put 8.0 GHz at the top of the trim range. At ss with worst-case MIM (+10%) code 0 gave 7.69 GHz, and the drift allowance then fell below 7.6 GHz.
      - serious
      - Tank of 2.0 nH and about 396 fF a node centred between codes 3 and 4, LSB near 13.5 fF a node.
-     - The pulse bench prints trim_code at every corner. A code of 0 or 7 at any corner is a design failure to be logged.
-     - covered now, crossing runs later
+     - The pulse bench prints trim_code at every corner. The core's own rows trim_reach_high and trim_reach_low hold code 0 at 8.15 GHz or more and code 7 at 7.85 GHz or less at every corner on the extracted core. The crossing runs print the code chosen at each crossing.
+     - covered now
    * - DR2
      - The swing was budgeted from the steady state, but the tank envelope time constant (about 0.4 ns) spans more than three 120 ps steps, so the staircase reached about a third of that swing.
      - serious
@@ -65,8 +65,8 @@ The plan of the pulser was reviewed before design work, from the requirements an
      - The three corners pair slow with cold and fast with hot, so ss with worst-case passives at 1.08 V and 85 C, and passives against transistors, are never simulated.
      - serious
      - Crossing runs of the pulse and kick benches outside CI before the corners are closed.
-     - recorded crossing runs.
-     - later, with the corners
+     - The crossing runs (`make crossings`, doc/crossings.md), and the rows t90_slow_hot and tank_voltage_fast_cold for the crossings that bind.
+     - covered now
    * - R2-1
      - The kick driver had no link to the delay line, so plain gates timed the kick while iref set tau. With gate delay doubling from fast to slow, the kick could start after s8 engages at slow, or before s2 at fast.
      - serious
@@ -84,4 +84,70 @@ The plan of the pulser was reviewed before design work, from the requirements an
      - serious
      - run is reset from the half-stage of tap 3, so the reset path stands in for the last tap and run stays about 4 tau wide. The fourth tap stage remains as the load of tap 3.
      - pulse bench (t90 at every corner), pattern bench.
+     - covered now
+   * - FC1
+     - t90 was 0.929 ns at slow and 0.997 ns at ss, 1.08 V and 85 C on the schematic. At 85 C the 7-unit plateau after s8 sat at the level s8 had reached, so the peak moved to the release of s4 and t90 jumped by about 40 ps with small changes of swing.
+     - serious
+     - half1 releases s4 just after s8 (A3), so the envelope peaks as s8 lets go, and the reference change of A4 gives more tail current at ss. Kick size, kick timing, decoder drivers, starving width and pair width were tried and are recorded in the design notes.
+     - pulse bench at every corner on the extracted core, and row t90_slow_hot at ss, 1.08 V and 85 C.
+     - covered now
+   * - FC2
+     - At ff, 1.32 V and -20 C a tank node reached about 1.63 V, above the 1.6 V safe-operating limits of the sg13_lv model cards for the kick pair, the cross pair and the follower gates.
+     - serious
+     - Reference diode with the starving devices' length (A4), tail unit of 5.93 um, and a 15 ohm centre-tap feed that damps the common-mode ring (A5). The pulse bench prints the highest tank-node voltage as tank_vmax_v.
+     - rows tank_voltage at every corner and tank_voltage_fast_cold, extracted core; crossing runs.
+     - covered now
+   * - FC3
+     - In a clean clone with a fresh Python and an empty HOME, make test stopped with "No module named 'numpy'".
+     - serious
+     - requirements.txt lists the Python packages. make builds a virtual environment under build/venv from it before the main job, the tests and the layout, and .ci/run goes through the same targets.
+     - a clean-clone run with a fresh Python and an empty HOME before each landing.
+     - covered now
+   * - FC4
+     - Nothing measured the pin table's first trigger 0.5 us after en rises.
+     - moderate
+     - The wake-up bench starts from the settled off state, raises en through the input buffer and fires a pol-high pulse 0.5 us later. It also prints each bias line's error against its settled value.
+     - rows wakeup_vpk and wakeup_polarity at slow.
+     - covered now
+   * - FC5
+     - polarity_mismatch sampled typ only, and the kick is weakest at slow.
+     - moderate
+     - The kick bench also runs ten mismatch samples at slow, with kick_mv printed beside the error count.
+     - row polarity_mismatch_slow.
+     - covered now
+   * - FC6
+     - At slow a pol edge shortly before the trig edge left the master of the polarity flip-flop near mid-rail, so both selects read high, d2 drove both kick gates (the second up to 458 mV at slow) and the kicks cancelled.
+     - serious
+     - Polarity latch closed by trig with a plain cross-coupled pair, selects through a filter that lets at most one rise, and a kick timer that runs only while a side is selected, so a late decision still kicks exactly one side.
+     - polsweep bench at slow, rows kick_exclusive and kick_silent_gate.
+     - covered now
+   * - FC7
+     - A supply ramp with en high switched the tail steps and both kick gates on and drew 40 to 130 uA for about 100 ns.
+     - minor
+     - No circuit change. The pin table requires en low while vdd ramps. A power-up run at slow and fast with en low during a 100 ns ramp showed run, the steps and the kick gates staying below threshold, and the supply settling to the off current.
+     - the pin table, and the power-up run recorded in the design notes.
+     - covered now
+   * - FC8
+     - Four plan budgets were missed or not measured (kick width, tau at fast, follower gain, bias settling) while their rows passed.
+     - minor
+     - Each budget is met or shown harmless by the crossing runs and the sign-off run, as the design notes record.
+     - crossing runs, wake-up bench, design notes.
+     - covered now
+   * - A3
+     - (architecture change) s4 was released by tap 1, about 125 ps after s8 at slow, which left the 7-unit plateau of FC1.
+     - serious
+     - half1 releases s4 as well, just after s8. The steps are still released in the order 8, 4, 2, 1.
+     - pulse bench at every corner and the crossing runs.
+     - covered now
+   * - A4
+     - (architecture change) The 0.13 um reference diode made the 0.3 um starving devices and the 0.13 um tail and sink devices track the corners differently, with 20% more tail current at ff.
+     - serious
+     - The reference diode is 0.25/0.3 um at the same 0.62 V at typ.
+     - pulse bench at every corner and the crossing runs.
+     - covered now
+   * - A5
+     - (architecture change) The tank's common mode rang at each tail step and added about 25 mV to the highest tank node.
+     - serious
+     - The centre tap is fed through a 15 ohm rsil, which damps the ring and lowers the common mode by about 40 mV while the tail draws. tank_ind takes vss for the resistor's substrate.
+     - rows tank_voltage and tank_voltage_fast_cold.
      - covered now

@@ -37,3 +37,58 @@ Fix: run is reset from the half-stage of tap 3 instead, so the reset path delay 
 In one of the ten mismatch samples of the kick bench at typ, the operating point came up with kn high before any trigger, so the first pulse was kicked from the start and the kick measurement found no rising edge. The drive gate gn was pulled up only through a keeper gated by kn itself and through the select, so with kn high and pol high gn had no driver at all and held kn on.
 
 Fix: a small PMOS on each drive gate, gated by d2, holds gn and gp high whenever d2 is low. Between pulses kn and kp then have exactly one state, and the kick itself is unchanged because d2 is high for the whole kick.
+
+## Trim range after extraction
+
+With the core drawn, the extracted tank nodes carried about 115 MHz more load from the per-finger junctions than the schematic and about 380 MHz more from the wiring (12.7 fF to vss a node, 7.1 fF between the nodes). At the old 9.9 um fixed MIM the midpoint of codes 3 and 4 at typ fell to 7.71 GHz (core_tune bench, extracted). The routes outside the core (core edge to the inductor and the follower gates, 10 fF a node) pull it down by another 100 MHz.
+
+Fix: the fixed MIM is 8.7 um square in both the schematic and layout/core_sizes.py. With the routes in place, code 0 at slow reaches 8.204 GHz and code 7 at fast 7.780 GHz (core_tune, extracted, against the plan's 8.15 and 7.85 GHz).
+
+## Tank node above 1.6 V at ff
+
+At ff, 1.32 V and -20 C a tank node reached 1.633 V (pulse bench, schematic, first circuit), above the 1.6 V safe-operating limits of the sg13_lv model cards. The node peaks at vdd plus half the differential swing plus a common-mode ring of about 25 mV that each tail step excites in the 0.5 nH common-mode inductance of the centre-tapped tank. The 0.13 um tail mirrors also carried about 20% more current at ff and high cs than at ss, because of their short length.
+
+Fix, in three parts:
+- The reference diode in bias_gen is 0.25/0.3 um, the length of the delay line's starving devices, at the same 0.62 V at typ. The short tail and sink devices then carry less at ff and more at ss.
+- The tank's centre tap is fed through a 15 ohm rsil in tank_ind. It damps the common-mode ring and drops the common mode by about 40 mV while the tail draws.
+- The tail unit is 5.93 um, about 150 uA at typ.
+
+The highest tank node at the fast corner is now 1.575 V and at ff, 1.32 V and -20 C 1.548 V (pulse bench, extracted core, scratch runs before the last kick_drv change). The price is about 15% of output swing at slow (204 mV against 236 mV).
+
+## t90 at ss and 85 C
+
+With the first circuit, t90 was 0.929 ns at slow and 0.997 ns at ss, 1.08 V and 85 C (pulse bench, schematic). The tank barely grows before the kick, grows slowly until s8 engages, and reaches 90% of its peak only after s8 is released. At 85 C the 7-unit plateau that follows s8 sat within a few percent of the level that s8 had reached, so the peak moved out to the release of s4 and t90 jumped by about 40 ps whenever the swing changed slightly.
+
+Fix: half1 releases s4 as well, just after s8, so the envelope peaks as s8 lets go at every corner. With the reference change above, t90 is 0.932 ns at slow and 0.955 ns at ss, 1.08 V and 85 C (pulse bench, extracted core, scratch runs).
+
+Attempts that did not recover more margin, each a pulse run at slow and at ss, 85 C on the schematic:
+- Kick device doubled to 8 um: t90 0.885 and 0.930 ns, but the tank node at ff, 1.32 V and -20 C rose to 1.713 V.
+- Kick started from tap 1 instead of tap 2, near the s2 edge: 0.923 ns at slow, because the 3-unit step cannot grow the ring.
+- Step drivers and decoder tapers doubled: s8 moved 13 ps earlier and t90 did not change.
+- Run flip-flop devices doubled: the run loop fired a second time at slow.
+- Starving devices 20% wider: s8 moved 14 ps earlier, since the line is limited by its gates rather than by the starved current.
+- Cross pair 60 um: 0.925 and 0.934 ns, with more swing and a higher tank node.
+
+## Output swing against supply
+
+Across the supply range the output swing changes by 30 to 45% at a fixed process and temperature (159 mV at ff, 1.08 V and 85 C against 220 mV at ff, 1.32 V and 85 C, pulse bench, extracted core). A run with kick_drv alone on a fixed 1.2 V supply gave 193 and 197 mV at those two points, so the kick's gate drive, which follows vdd, sets most of that spread. The delay line adds a process spread, because its tau follows gate delay (92 ps at fast, 147 ps at slow).
+
+Two extremes beyond the specification's crossing list miss a limit because of this spread: the tank node reaches 1.608 V at ss, 1.32 V and -20 C, and the output peak is 140 mV at ff, 1.08 V and -20 C. A clamp of two diode-connected NMOS on each kick gate cut the swing at every corner without narrowing the spread (CL8 and CL20 scratch runs), and a delay line starved to 0.45 of its width without load trims tracked better (tau 145 to 192 ps over the grid) but lengthened t90 at ss, 85 C to 1.08 ns. A kick drive from a level that does not follow vdd is the fix still open.
+
+## Both kicks when pol breaks set-up
+
+At slow a pol edge about 0.24 ns before trig left the master of the polarity flip-flop near mid-rail, because the slave's keepers fought it through the open slave gates. Both selects read high, d2 drove both kick gates (the second one up to 458 mV) and the ring fell below 50 mV (polsweep bench, schematic, slow, first kick_drv).
+
+Fix: a latch that trig closes, with a plain cross-coupled pair, selects through a filter that lets at most one rise, and a kick timer that runs only while a side is selected, so a late decision still kicks one side. The silent gate now stays under 25 mV over the sweep. A pol edge within a fraction of a picosecond of the new capture point still gives a late kick after s8 and an output of about 50 mV, which the pin table's set-up time excludes.
+
+## Power-up with en high
+
+A 100 ns supply ramp at slow with en high switched the tail steps on during the ramp (109 uA at slow and 1.29 mA at fast), and the circuit came up idle 4 to 17 ns after the ramp. With en held low through the ramp, run, the tail steps and the kick gates stayed below 0.33 V while vdd was under 0.65 V and under 0.1 mV after it, and the supply settled to 35 nA at slow and 511 nA at fast (scratch power-up deck, schematic). A power-on reset of the run loop would be needed to come up idle with en high, and vb_dly also starts discharged, so we require en low while vdd ramps instead (pin table).
+
+## Plan budgets
+
+The four budgets that the first circuit missed or did not measure, with the runs that close them:
+- Kick width: 41 ps at fast, 54 ps at typ and 80 ps at slow before the latch change, and 46 to 89 ps after it (direct kick_drv runs in the whole pulser, schematic). The rows it serves hold at every corner and crossing (polarity errors 0 in the kick bench and the crossing runs), so the 80 ps bound is not kept as a row.
+- Tau at fast: 92 ps at the fast corner and 86 ps at ff, 1.32 V and -20 C (s1 to s8 over three, pulse runs on the extracted core). The rows that tau serves (band edges, t90, swing) hold at every crossing in doc/crossings.md.
+- Follower gain: 0.37 at slow, 0.42 at typ and 0.44 at fast against the 0.45 budget (output peak over tank peak, pulse runs on the extracted core). The output peak still holds 150 mV with margin at every corner, as the results table shows.
+- Bias settling: the wake-up bench measures each line 1 ns before a trigger 0.5 us after en. At slow the lines sit within 4 mV of their settled values and the pulse reaches 186 mV (rows wakeup_vpk and wakeup_polarity).
