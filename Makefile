@@ -22,11 +22,11 @@ gmid: venv
 test: gmid
 	$(PYTHON) -m pytest -q tests
 
-pulse: venv
+pulse: venv layout
 	signoff sim $(CONFIG) pulse --corner typ
 	$(PYTHON) benches/plot_pulse.py $(PULSE_RUN)/corner.txt doc/pulse_typ.png
 
-signoff: gmid
+signoff: gmid layout
 	signoff run $(CONFIG)
 
 # Runs outside CI, about seven minutes on seven cores, and writes doc/crossings.md.

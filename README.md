@@ -3,8 +3,8 @@
 This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio sensor node. An LC tank sets the carrier, so the centre frequency follows the tank rather than inverter delays, and a three-bit capacitor bank trims it once per process corner. A trigger edge starts an NMOS cross-coupled oscillator from a known state. A four-step binary-weighted tail current shapes a Gaussian-like envelope, and a kick on one tank node, chosen by the polarity bit latched at the trigger, sets the phase. Source followers carry the tank to a 100 ohm differential antenna. Between pulses only the bias mirror conducts, and with the enable low nothing does.
 
 ```
- trig ──┬────────────► kick_drv ──kp,kn──┐        tank_ind (2.0 nH diff, Q 10, ct to vdd)
- pol ───┼────────────►  (pol flip-flop,  │           │            │
+ trig ──┬────────────► kick_drv ──kp,kn──┐        tank_ind (2.0 nH diff, Q 10, ct fed from vdd)
+ pol ───┼────────────►  (pol latch,      │           │            │
         │                one-shot)       │  ┌────────tp──────────tn────────┐
         │                   ▲ d2         └──┤  pulser_core                 │
         └──► env_gen ───────┘          cs ──┤  cross pair, 3-bit trim bank ├── trim2..0
@@ -17,34 +17,44 @@ This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio s
 
 ## Results
 
-All figures are from ngspice on the schematic, with the core's wire loads estimated, since the core is not drawn yet. Rows that the specification states on the extracted layout are therefore judged on the schematic for now. Unless marked, the figures come from the CI run (`.ci/run`, `signoff run signoff/pulser.toml`) of commit b3706f1 on 2026-12-21, whose verdict was SIGNOFF OPEN with every unmet item on the pending list. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature.
+The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The figures come from the CI run (`.ci/run`) of commit 6a7660d on 2026-12-22 in a clean clone, unless marked. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` at the same commit), and the margin column the distance from the limit at the worst corner or crossing.
 
-| Row | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| Trim code chosen | not 0 or 7 | 3 | 2 | 5 |
-| Centre frequency after trim | 7.6 to 8.4 GHz | 8.030 | 7.996 | 7.994 |
-| -10 dB band | within 6 to 10 GHz | 7.14 to 8.92 | 7.20 to 8.79 | 7.07 to 8.92 |
-| -10 dB bandwidth | at least 0.5 GHz | 1.78 | 1.59 | 1.84 |
-| Differential peak output | at least 150 mV at slow | 230 | 226 | 236 |
-| Trigger to 90% of peak envelope | at most 1.0 ns | 0.648 | 0.929 | 0.545 |
-| Energy a pulse (1) | at most 30 pJ at typ | 14.92 | | |
-| Off current, en low | at most 1000 nA at fast | | | 494 |
-| Polarity errors, 32-pulse pattern | 0 | 0 | 0 | 0 |
-| Good pulses of the pattern | 32 | 32 | 32 | 32 |
-| Smallest pulse of the pattern | | 216 mV | 199 mV | 247 mV |
-| Tank residual before each trigger | at most 10% | 3e-6 % | 9e-7 % | 6e-6 % |
-| Polarity errors, 10 mismatch samples | 0 | 0 | | |
-| Kick ring one period after the kick | | 192 to 270 mV | | |
-| Idle current, en high (project row) | at most 2 uA | 0.011 uA | | |
-| Output after en returns (project row) | at most 15 mV | | | 0.0002 mV |
+| Row | Limit | typ | slow | fast | Worst crossing | Margin |
+|---|---|---|---|---|---|---|
+| Trim code chosen | not 0 or 7 | 3 | 2 | 4 | 1 to 5 | one code each side |
+| Centre frequency after trim (extracted) | 7.6 to 8.4 GHz | 7.946 | 7.922 | 8.031 | 7.925 to 8.026 | 0.32 GHz |
+| -10 dB band (extracted) | within 6 to 10 GHz | 7.07 to 8.83 | 7.13 to 8.71 | 7.12 to 8.95 | 7.08 to 8.94 | 1.05 GHz |
+| -10 dB bandwidth (extracted) | at least 0.5 GHz | 1.76 | 1.58 | 1.83 | 1.58 | 1.08 GHz |
+| Differential peak output (extracted) | at least 150 mV at slow | 195.7 | 205.4 | 221.9 | 164.2 | 37% at slow, 9% at the worst crossing |
+| Trigger to 90% of peak envelope (extracted) | at most 1.0 ns | 0.642 | 0.931 | 0.520 | 0.956 | 4.4% |
+| Highest tank node (extracted, project row) | at most 1.6 V | 1.426 | 1.345 | 1.576 | 1.571 | 24 mV |
+| Energy a pulse | at most 30 pJ at typ | 14.87 | | | | 50% |
+| Off current, en low | at most 1000 nA at fast | | | 503 | | 50% |
+| Polarity errors, 32-pulse pattern | 0 | 0 | 0 | 0 | | |
+| Good pulses of the pattern | 32 | 32 | 32 | 32 | | |
+| Smallest pulse of the pattern | | 181 mV | 179 mV | 215 mV | | |
+| Tank residual before each trigger | at most 10% | 2e-6 % | 7e-7 % | 4e-6 % | | |
+| Polarity errors, 10 mismatch samples | 0 | 0 | 0 | | 0 (no mismatch) | |
+| Kick ring one period after the kick | | 199 to 247 mV | 117 to 161 mV | | 110 mV | |
+| First pulse 0.5 us after en (project row) | at least 150 mV at slow | | 185.7 | | | 24% |
+| Kick gates not exactly one over a pol sweep (project row) | 0 at slow | | 0 | | | |
+| Silent kick gate over that sweep (project row) | at most 180 mV at slow | | 24.5 | | | |
+| Idle current, en high (project row) | at most 2 uA | 0.012 uA | | | | |
+| Output after en returns (project row) | at most 15 mV | | | 0.0003 mV | | |
 
-(1) From the CI run of commit 90d0be2 on 2026-12-21, whose benches integrate the supply charge for 30 ns after the trigger. At 30 ns the supply still draws 0.24 uA above its idle value, and the stretch from 10 to 30 ns adds 0.01 pJ. Every other figure of that run equals the one in the table.
+The tank-node row holds the sg13_lv model cards' 1.6 V safe-operating limits, which sign-off does not check. It runs at every corner and at ff, 1.32 V and -20 C (1.538 V), and t90 has a row of its own at ss, 1.08 V and 85 C (0.956 ns). Two more crossings beyond the specification's list, each process at the other end of the supply range, miss a limit: the tank node reaches 1.603 V at ss, 1.32 V and -20 C, and the output peak is 141 mV at ff, 1.08 V and -20 C. Both are on the pending list, and doc/design_notes.md traces them to the kick drive, whose strength follows vdd.
+
+In that CI run the planted swapped-kick fault was not caught, because its patch still swapped the kick drives in the schematic of the core, which the extracted core now replaces. The patch now swaps them where the top level wires the core, and `signoff run signoff/pulser.toml --only faults` catches it in polarity_mismatch. The drawn core's own configuration passed whole in that run (SIGNOFF PASS pulser_core: drc, lvs, pex, its two trim-reach rows and the layout fault).
 
 The pulse at the typical corner (waveform and energy spectrum, from the same CI run):
 
 ![pulse at typ](doc/pulse_typ.png)
 
-Not built yet, and listed in signoff/pending: the Python model, the sequencer logic and its flow, the drawn core, the planted faults that come with those parts, the crossing runs of the ranges and the datasheet.
+The drawn core (build/layout/pulser_core.gds, 2342 um2, from `make layout`; picture from `klayout -zz -r layout/snapshot.py`):
+
+![drawn core](doc/layout_core.png)
+
+Not built yet, and listed in signoff/pending: the Python model, the sequencer logic and its flow, the planted faults that come with those parts and the datasheet.
 
 ## Running it
 
@@ -56,27 +66,28 @@ The tests (measurement code, bench generators, gm/ID tables) run with
 
     make test
 
-The project needs `ngspice` (45), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy, matplotlib and pytest, and `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/pulser.toml` runs every bench at the typical, slow and fast corners and with mismatch, and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. CI (`.ci/run`) installs the Python packages, runs `make test`, prints the pending list and runs `signoff run` on each configuration in signoff/.
+Both commands first build a Python virtual environment under build/venv from requirements.txt (numpy, scipy, matplotlib, pytest and gdstk), and `make pulse` also draws the core. The project further needs `ngspice` (45), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic and Netgen, and `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/pulser.toml` runs every bench at the typical, slow and fast corners, at the two crossings that have rows, and with mismatch, and holds each figure to the specification. `signoff run signoff/pulser_core.toml` checks the drawn core (DRC, LVS, extraction and its own rows). The last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. CI (`.ci/run`) runs `make test` and `make layout`, prints the pending list and runs `signoff run` on each configuration in signoff/. `make crossings` runs the pulse and kick benches at the crossings outside CI and rewrites doc/crossings.md.
 
-The CI run of commit b3706f1 took 580 s of wall time on 8 cores (about 46 minutes of CPU), and that of 90d0be2 took 544 s, against an aim of 30 minutes. The pattern bench took about 8 minutes a corner on one thread.
+The CI run of commit 6a7660d took 717 s of wall time on 8 cores, against an aim of 30 minutes. The pattern bench took about 8 minutes a corner on one thread.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
 | pulser_core | circuits/pulser_core.spice | cross-coupled pair, fixed MIM, 3-bit trim bank, kick pair |
-| tank_ind | circuits/tank_ind.spice | lumped 2.0 nH differential inductor, 10 ohm loss, centre tap |
+| tank_ind | circuits/tank_ind.spice | lumped 2.0 nH differential inductor, 10 ohm loss, centre tap fed through a 15 ohm rsil |
 | env_gen | circuits/env_gen.spice | run flip-flop, starved delay line, step decoder, tail steps, buffer window |
-| kick_drv | circuits/kick_drv.spice | polarity flip-flop, one-shot from tap d2, side select |
+| kick_drv | circuits/kick_drv.spice | polarity latch closed by trig, filtered side select, one-shot from tap d2 |
 | bias_gen | circuits/bias_gen.spice | reference diode on iref, gated and decoupled bias lines |
 | out_buf | circuits/out_buf.spice | NMOS followers with windowed mirror sinks |
-| pulser | circuits/pulser.spice | top level, wiring and the core's estimated wire loads |
+| pulser | circuits/pulser.spice | top level, wiring and the estimated loads of the routes outside the core |
+| drawn core | layout/pulser_core.py | gdstk script placing the kit's PCells: common-centroid cross pair with dummies, mirrored trim bank and kick pair, tank nodes on upper metal |
 
 | Pin | Direction | Function |
 |---|---|---|
 | trig | input | rising edge fires one pulse, width at least 1 ns |
 | pol | input | polarity, set up 0.3 ns before and held 0.3 ns after the trig rising edge |
-| en | input | high biases the circuit, first trigger at least 0.5 us after en rises |
+| en | input | high biases the circuit, first trigger at least 0.5 us after en rises, held low while vdd ramps |
 | trim2..trim0 | input | static trim code, code 0 is the highest frequency |
 | iref | input | 10 uA reference current, sunk into the pin |
 | outp, outn | output | differential pulse into a 100 ohm antenna |
@@ -88,11 +99,14 @@ Devices are sized from gm/ID tables that `make gmid` generates into build/gmid/ 
 
 | Bench | Kind | Figures |
 |---|---|---|
-| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns |
+| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns, tank_vmax_v |
 | energy | deck, benches/energy.sp | energy_pj, idle_ua, settled_ua |
 | offcur | deck, benches/offcur.sp | i_off_na, spurious_mv |
 | pattern | deck and post script | polarity_errors, pulses_good, residual_pct |
-| kick | deck and post script, ten mismatch samples | polarity_errors, kick_mv |
+| kick | deck and post script, ten mismatch samples at typ and at slow | polarity_errors, kick_mv |
+| wakeup | deck and post script, first pulse 0.5 us after en rises from the off state | vpk_mv, polarity_errors, wait_ns, vb_tail_error_mv, vb_buf_error_mv, vb_dly_error_mv |
+| polsweep | deck and post script, pol edge swept across the capture point at slow | kick_faults, window_errors, kick_gate_min_mv, kick_gate_other_max_mv, out_min_mv, ring_min_mv |
+| core_tune | deck of signoff/pulser_core.toml, AC of the drawn core with the tank and the follower gates | f_code0_ghz to f_code7_ghz |
 
 The measurement code (spectrum and band edges, envelope and t90, polarity by correlation, residual on the tank) is the package pulsemeas/, with its tests in tests/.
 

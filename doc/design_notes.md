@@ -53,13 +53,13 @@ Fix, in three parts:
 - The tank's centre tap is fed through a 15 ohm rsil in tank_ind. It damps the common-mode ring and drops the common mode by about 40 mV while the tail draws.
 - The tail unit is 5.93 um, about 150 uA at typ.
 
-The highest tank node at the fast corner is now 1.575 V and at ff, 1.32 V and -20 C 1.548 V (pulse bench, extracted core, scratch runs before the last kick_drv change). The price is about 15% of output swing at slow (204 mV against 236 mV).
+The highest tank node at ff, 1.32 V and -20 C is now 1.538 V and at ff with worst-case passives, 1.32 V and 85 C 1.571 V (crossing runs, extracted core). The price is about 15% of output swing at slow (204 mV against 236 mV with the reference change alone, pulse bench, extracted core).
 
 ## t90 at ss and 85 C
 
 With the first circuit, t90 was 0.929 ns at slow and 0.997 ns at ss, 1.08 V and 85 C (pulse bench, schematic). The tank barely grows before the kick, grows slowly until s8 engages, and reaches 90% of its peak only after s8 is released. At 85 C the 7-unit plateau that follows s8 sat within a few percent of the level that s8 had reached, so the peak moved out to the release of s4 and t90 jumped by about 40 ps whenever the swing changed slightly.
 
-Fix: half1 releases s4 as well, just after s8, so the envelope peaks as s8 lets go at every corner. With the reference change above, t90 is 0.932 ns at slow and 0.955 ns at ss, 1.08 V and 85 C (pulse bench, extracted core, scratch runs).
+Fix: half1 releases s4 as well, just after s8, so the envelope peaks as s8 lets go at every corner. With the reference change above, t90 is 0.956 ns at ss, 1.08 V and 85 C (crossing runs, extracted core).
 
 Attempts that did not recover more margin, each a pulse run at slow and at ss, 85 C on the schematic:
 - Kick device doubled to 8 um: t90 0.885 and 0.930 ns, but the tank node at ff, 1.32 V and -20 C rose to 1.713 V.
@@ -71,9 +71,9 @@ Attempts that did not recover more margin, each a pulse run at slow and at ss, 8
 
 ## Output swing against supply
 
-Across the supply range the output swing changes by 30 to 45% at a fixed process and temperature (159 mV at ff, 1.08 V and 85 C against 220 mV at ff, 1.32 V and 85 C, pulse bench, extracted core). A run with kick_drv alone on a fixed 1.2 V supply gave 193 and 197 mV at those two points, so the kick's gate drive, which follows vdd, sets most of that spread. The delay line adds a process spread, because its tau follows gate delay (92 ps at fast, 147 ps at slow).
+Across the supply range the output swing changes by 30 to 45% at a fixed process and temperature (164 mV at ff, 1.08 V and 85 C against 220 mV at ff with worst-case passives, 1.32 V and 85 C, crossing runs, extracted core). An exploratory run with kick_drv alone on a fixed 1.2 V supply gave 193 and 197 mV at ff, 1.08 V and 85 C and at ff, 1.32 V and 85 C, so the kick's gate drive, which follows vdd, sets most of that spread. The delay line adds a process spread, because its tau follows gate delay (92 ps at fast, 147 ps at slow).
 
-Two extremes beyond the specification's crossing list miss a limit because of this spread: the tank node reaches 1.608 V at ss, 1.32 V and -20 C, and the output peak is 140 mV at ff, 1.08 V and -20 C. A clamp of two diode-connected NMOS on each kick gate cut the swing at every corner without narrowing the spread (CL8 and CL20 scratch runs), and a delay line starved to 0.45 of its width without load trims tracked better (tau 145 to 192 ps over the grid) but lengthened t90 at ss, 85 C to 1.08 ns. A kick drive from a level that does not follow vdd is the fix still open.
+Two extremes beyond the specification's crossing list miss a limit because of this spread: the tank node reaches 1.603 V at ss, 1.32 V and -20 C, and the output peak is 141 mV at ff, 1.08 V and -20 C (crossing runs, extracted core). Both are on the pending list. A clamp of two diode-connected NMOS on each kick gate cut the swing at every corner without narrowing the spread (exploratory pulse runs on the extracted core with 8 and 20 um clamps, not kept), and a delay line starved to 0.45 of its width without load trims tracked better (tau 145 to 192 ps over the grid) but lengthened t90 at ss, 85 C to 1.08 ns. A kick drive from a level that does not follow vdd is the fix still open.
 
 ## Both kicks when pol breaks set-up
 
@@ -83,7 +83,7 @@ Fix: a latch that trig closes, with a plain cross-coupled pair, selects through 
 
 ## Power-up with en high
 
-A 100 ns supply ramp at slow with en high switched the tail steps on during the ramp (109 uA at slow and 1.29 mA at fast), and the circuit came up idle 4 to 17 ns after the ramp. With en held low through the ramp, run, the tail steps and the kick gates stayed below 0.33 V while vdd was under 0.65 V and under 0.1 mV after it, and the supply settled to 35 nA at slow and 511 nA at fast (scratch power-up deck, schematic). A power-on reset of the run loop would be needed to come up idle with en high, and vb_dly also starts discharged, so we require en low while vdd ramps instead (pin table).
+A 100 ns supply ramp at slow with en high switched the tail steps on during the ramp (109 uA at slow and 1.29 mA at fast), and the circuit came up idle 4 to 17 ns after the ramp. With en held low through the ramp, run, the tail steps and the kick gates stayed below 0.33 V while vdd was under 0.65 V and under 0.1 mV after it, and the supply settled to 35 nA at slow and 511 nA at fast (a power-up deck run outside the benches, schematic, not kept). A power-on reset of the run loop would be needed to come up idle with en high, and vb_dly also starts discharged, so we require en low while vdd ramps instead (pin table).
 
 ## Plan budgets
 
@@ -92,3 +92,9 @@ The four budgets that the first circuit missed or did not measure, with the runs
 - Tau at fast: 92 ps at the fast corner and 86 ps at ff, 1.32 V and -20 C (s1 to s8 over three, pulse runs on the extracted core). The rows that tau serves (band edges, t90, swing) hold at every crossing in doc/crossings.md.
 - Follower gain: 0.37 at slow, 0.42 at typ and 0.44 at fast against the 0.45 budget (output peak over tank peak, pulse runs on the extracted core). The output peak still holds 150 mV with margin at every corner, as the results table shows.
 - Bias settling: the wake-up bench measures each line 1 ns before a trigger 0.5 us after en. At slow the lines sit within 4 mV of their settled values and the pulse reaches 186 mV (rows wakeup_vpk and wakeup_polarity).
+
+## Planted fault lost with the drawn core
+
+The swapped-kick fault patched the kick devices in circuits/pulser_core.spice. Once the core got its layout key, every bench simulated the extracted core instead, so the patch changed nothing and the CI run of commit 6a7660d reported that polarity_mismatch did not go from pass to fail.
+
+Fix: the patch now swaps kp and kn where circuits/pulser.spice wires the core, which the benches still simulate, and `signoff run signoff/pulser.toml --only faults` catches it.
