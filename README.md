@@ -44,7 +44,7 @@ The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance 
 
 The tank-node row holds the sg13_lv model cards' 1.6 V safe-operating limits, which sign-off does not check. It runs at every corner and at ff, 1.32 V and -20 C (1.538 V), and t90 has a row of its own at ss, 1.08 V and 85 C (0.956 ns). Two more crossings beyond the specification's list, each process at the other end of the supply range, miss a limit: the tank node reaches 1.603 V at ss, 1.32 V and -20 C, and the output peak is 141 mV at ff, 1.08 V and -20 C. Both are on the pending list, and doc/design_notes.md traces them to the kick drive, whose strength follows vdd.
 
-In that CI run the planted swapped-kick fault was not caught, because its patch still swapped the kick drives in the schematic of the core, which the extracted core now replaces. The patch now swaps them where the top level wires the core, and `signoff run signoff/pulser.toml --only faults` catches it in polarity_mismatch. The drawn core's own configuration passed whole in that run (SIGNOFF PASS pulser_core: drc, lvs, pex, its two trim-reach rows and the layout fault).
+In that CI run the planted swapped-kick fault was not caught, because its patch still swapped the kick drives in the schematic of the core, which the extracted core now replaces. The patch now swaps them where the top level wires the core. In the CI run of commit 5e6a9ca in a clean clone, polarity_mismatch catches it, every row other than the pending model and logic rows gives the figure in the table, pulser ends SIGNOFF OPEN with every open item on the pending list, and the drawn core's own configuration ends SIGNOFF PASS (drc, lvs, pex, its two trim-reach rows and the layout fault).
 
 The pulse at the typical corner (waveform and energy spectrum, from the same CI run):
 
@@ -68,7 +68,7 @@ The tests (measurement code, bench generators, gm/ID tables) run with
 
 Both commands first build a Python virtual environment under build/venv from requirements.txt (numpy, scipy, matplotlib, pytest and gdstk), and `make pulse` also draws the core. The project further needs `ngspice` (45), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic and Netgen, and `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/pulser.toml` runs every bench at the typical, slow and fast corners, at the two crossings that have rows, and with mismatch, and holds each figure to the specification. `signoff run signoff/pulser_core.toml` checks the drawn core (DRC, LVS, extraction and its own rows). The last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints. CI (`.ci/run`) runs `make test` and `make layout`, prints the pending list and runs `signoff run` on each configuration in signoff/. `make crossings` runs the pulse and kick benches at the crossings outside CI and rewrites doc/crossings.md.
 
-The CI run of commit 6a7660d took 717 s of wall time on 8 cores, against an aim of 30 minutes. The pattern bench took about 8 minutes a corner on one thread.
+The CI runs of commits 6a7660d and 5e6a9ca took 717 s and 635 s of wall time on 8 cores, against an aim of 30 minutes. The pattern bench took about 8 minutes a corner on one thread.
 
 ## Blocks
 
