@@ -77,7 +77,7 @@ def run(crossing):
                "-j", "1", "--out", str(out.relative_to(ROOT))] + options
     with open(FOLDER / f"{name}.log", "w") as log:
         done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-    return name, done.returncode, " ".join(command)
+    return done.returncode, " ".join(command)
 
 
 def bench_log(name, bench, file):
@@ -107,7 +107,7 @@ def table(results):
     failed = []
     missed = []
     for name, conditions, _ in CROSSINGS:
-        code, status, command = results[name]
+        status, command = results[name]
         try:
             trim, fc, low, high, bw, vpk, t90, top = read_figures(bench_log(name, "pulse", "command.log"), PULSE)
             errors, ring = read_figures(bench_log(name, "kick", "post.log"), KICK)
@@ -133,7 +133,7 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(EXTRA_CORNERS)
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = {name: (name, status, command) for name, status, command in pool.map(run, CROSSINGS)}
+        results = dict(zip((name for name, _, _ in CROSSINGS), pool.map(run, CROSSINGS)))
     text, failed = table(results)
     TABLE.write_text(text)
     print(text)

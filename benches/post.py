@@ -203,9 +203,12 @@ def polsweep(folder, vdd):
     emit("ring_min_mv", 1e3 * result["ring_min"])
 
 
+MODES = {"pattern": pattern, "kick": kick, "wakeup": wakeup, "polsweep": polsweep, "opcheck": None}
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("pattern", "kick", "wakeup", "polsweep", "opcheck"):
-        sys.exit("usage: post.py pattern|kick|wakeup|polsweep|opcheck")
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        sys.exit("usage: post.py " + "|".join(MODES))
     folder = os.environ.get("SIGNOFF_DIR") or "."
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     check_operating_point(folder)
@@ -213,7 +216,7 @@ def main():
         return
     if not np.isfinite(vdd):
         sys.exit("post: SIGNOFF_VDD is not set")
-    {"pattern": pattern, "kick": kick, "wakeup": wakeup, "polsweep": polsweep}[sys.argv[1]](folder, vdd)
+    MODES[sys.argv[1]](folder, vdd)
 
 
 if __name__ == "__main__":
