@@ -42,7 +42,7 @@ Fix: a small PMOS on each drive gate, gated by d2, holds gn and gp high whenever
 
 With the core drawn, the extracted tank nodes carried about 115 MHz more load from the per-finger junctions than the schematic and about 380 MHz more from the wiring (12.7 fF to vss a node, 7.1 fF between the nodes). At the old 9.9 um fixed MIM the midpoint of codes 3 and 4 at typ fell to 7.71 GHz (core_tune bench, extracted). The routes outside the core (core edge to the inductor and the follower gates, 10 fF a node) pull it down by another 100 MHz.
 
-Fix: the fixed MIM is 8.7 um square in both the schematic and layout/core_sizes.py. With the routes in place, code 0 at slow reaches 8.204 GHz and code 7 at fast 7.780 GHz (core_tune, extracted, against the plan's 8.15 and 7.85 GHz).
+Fix: the fixed MIM is 8.7 um square in both the schematic and layout/core_sizes.py. With the routes in place, code 0 at slow reaches 8.204 GHz and code 7 at fast 7.780 GHz (core_tune bench on the extracted core in the CI run of commit 5e6a9ca, against the plan's 8.15 and 7.85 GHz).
 
 ## Tank node above 1.6 V at ff
 
@@ -88,9 +88,9 @@ A 100 ns supply ramp at slow with en high switched the tail steps on during the 
 ## Plan budgets
 
 The four budgets that the first circuit missed or did not measure, with the runs that close them:
-- Kick width: 41 ps at fast, 54 ps at typ and 80 ps at slow before the latch change, and 46 to 89 ps after it (direct kick_drv runs in the whole pulser, schematic). The rows it serves hold at every corner and crossing (polarity errors 0 in the kick bench and the crossing runs), so the 80 ps bound is not kept as a row.
-- Tau at fast: 92 ps at the fast corner and 86 ps at ff, 1.32 V and -20 C (s1 to s8 over three, pulse runs on the extracted core). The rows that tau serves (band edges, t90, swing) hold at every crossing in doc/crossings.md.
-- Follower gain: 0.37 at slow, 0.42 at typ and 0.44 at fast against the 0.45 budget (output peak over tank peak, pulse runs on the extracted core). The output peak still holds 150 mV with margin at every corner, as the results table shows.
+- Kick width: 41 ps at fast, 54 ps at typ and 80 ps at slow before the latch change, and 46 to 89 ps after it (exploratory whole-pulser runs outside the benches, schematic core, not kept). The rows it serves hold at every corner and crossing (polarity errors 0 in the kick bench of the CI run and in the crossing runs), so the 80 ps bound is not kept as a row.
+- Tau at fast: 92 ps at the fast corner and 86 ps at ff, 1.32 V and -20 C (s1 to s8 over three, exploratory pulse runs on the extracted core before the latch change, not kept). The rows that tau serves (band edges, t90, swing) hold at every crossing in doc/crossings.md.
+- Follower gain: 0.37 at slow, 0.42 at typ and 0.44 at fast against the 0.45 budget (output peak over tank peak, the same exploratory runs). The output peak still holds 150 mV with margin at every corner, as the results table shows.
 - Bias settling: the wake-up bench measures each line 1 ns before a trigger 0.5 us after en. At slow the lines sit within 4 mV of their settled values and the pulse reaches 186 mV (rows wakeup_vpk and wakeup_polarity).
 
 ## Planted fault lost with the drawn core
