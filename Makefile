@@ -2,9 +2,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/pulser.toml
-PULSE_RUN := build/signoff/pulser.sim.pulse/spec/pulse/typ
 
-.PHONY: all venv gmid test pulse signoff crossings pending clean
+.PHONY: all venv gmid test pulse rtl signoff crossings model-sweep plots pending clean
 
 all: gmid
 
@@ -24,14 +23,30 @@ test: gmid
 
 pulse: venv layout
 	signoff sim $(CONFIG) pulse --corner typ
-	$(PYTHON) benches/plot_pulse.py $(PULSE_RUN)/corner.txt doc/pulse_typ.png
+	$(PYTHON) benches/plot_datasheet.py build/signoff/pulser.sim.pulse --corners typ --without-model --out build/pulse
 
-signoff: gmid layout
+signoff: gmid layout rtl
 	signoff run $(CONFIG)
+
+# SEQUENCER FOR THE PATTERN BENCH
+rtl: build/rtl/pattern_seq.vvp
+
+build/rtl/pattern_seq.vvp: rtl/pulse_seq.sv benches/pattern_seq.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
 
 # Runs outside CI, about seven minutes on seven cores, and writes doc/crossings.md.
 crossings: venv layout
 	$(PYTHON) benches/crossings.py -j 7
+
+# Runs outside CI, nine model runs two at a time (about 13 minutes), and writes doc/model_sweep.md.
+model-sweep: venv layout
+	$(PYTHON) model/sweep.py -j 2
+
+# Datasheet figures and electrical table from the last full sign-off run.
+plots: venv
+	$(PYTHON) benches/plot_datasheet.py build/signoff/pulser
+	$(PYTHON) benches/datasheet_tables.py build/signoff/pulser --write doc/datasheet.md
 
 pending:
 	@cat signoff/pending

@@ -11,7 +11,7 @@ from pulsemeas.envelope import crossing, envelope  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import operating_point_fell_back  # noqa: E402
 from pulsemeas.polarity import judge_pattern  # noqa: E402
-from pulsemeas.residual import residual_pct  # noqa: E402
+from pulsemeas.residual import residual_pct, ringdown_times  # noqa: E402
 from pulsemeas.waveform import read_wrdata  # noqa: E402
 
 CARRIER_PERIOD = 125e-12
@@ -60,6 +60,7 @@ def pattern(folder, vdd):
     emit("pulses_good", result["pulses_good"], "{:d}")
     emit("vpk_min_mv", 1e3 * min(result["peak_out"]))
     emit("residual_pct", residual_pct(wave["time"], vtank, triggers))
+    emit("ringdown_ns", 1e9 * max(ringdown_times(wave["time"], vtank, triggers)))
 
 
 def kick(folder, vdd):

@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
 """Trim search at 1.2 V and 27 C, then one pulse at the corner with the chosen code."""
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pulsemeas import bench  # noqa: E402
+from pulsemeas.bench import header, one_pulse_deck  # noqa: E402
 from pulsemeas.envelope import crossing, highest, peak, t90  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
-from pulsemeas.kit import operating_point_fell_back, pdk_root, write_spiceinit  # noqa: E402
+from pulsemeas.kit import write_spiceinit  # noqa: E402
 from pulsemeas.spectrum import band_edges  # noqa: E402
 from pulsemeas.waveform import read_wrdata  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
 TARGET_HZ = 8.0e9
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
@@ -26,44 +24,15 @@ RECORD = 10e-9
 
 
 def environment():
-    try:
-        return {key: os.environ["SIGNOFF_" + key] for key in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP")}
-    except KeyError as missing:
-        sys.exit(f"pulse: {missing} is not set; run this bench through signoff")
-
-
-def header(env, vdd, temp):
-    # The corner header sets the corner's own supply and temperature, so the
-    # search overrides both after it and checks the log for the override.
-    return (f".include {env['HEADER']}\n.temp {temp}\n.param vdd={vdd}\n"
-            f".include {env['NETLIST']}\n")
+    return bench.environment("pulse")
 
 
 def run(folder, name, deck):
-    path = Path(folder, name + ".sp")
-    path.write_text(deck)
-    log = Path(folder, name + ".log")
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        sys.exit(f"pulse: ngspice failed in {name}, see {log}")
-    if operating_point_fell_back(text):
-        sys.exit(f"pulse: operating point fell back to a transient one in {name}")
-    return text
+    return bench.run("pulse", folder, name, deck)
 
 
 def check_conditions(text, name, vdd, temp):
-    temps = re.findall(r"TEMP\s*=\s*([-\d.]+)", text)
-    supply = re.search(r"^supply_v\s*=\s*([-\d.eE+]+)", text, re.M)
-    if not temps or any(abs(float(t) - temp) > 1e-6 for t in temps):
-        sys.exit(f"pulse: {name} did not run at {temp} C")
-    if not supply or abs(float(supply.group(1)) - vdd) > 1e-4:
-        sys.exit(f"pulse: {name} did not run at {vdd} V")
-
-
-def trim_bits(code):
-    return [(code >> bit) & 1 for bit in range(3)]
+    bench.check_conditions("pulse", text, name, vdd, temp)
 
 
 AC_DECK = """* tank resonance for every trim code
@@ -102,29 +71,6 @@ echo "supply_v = $&supply_v"
 .end
 """
 
-PULSE_DECK = """* one pulse at code {code}
-{header}
-.include {stdcells}
-.include {root}/circuits/pulser.spice
-.include {root}/benches/fixture.inc
-vtrig trig_src 0 pulse(0 {{vdd}} 0.2n 50p 50p 2n 100n)
-vpol pol_src 0 {{vdd}}
-ven en_src 0 {{vdd}}
-vtrim2 trim2 0 {v2}
-vtrim1 trim1 0 {v1}
-vtrim0 trim0 0 {v0}
-.control
-save v(trig) v(outp) v(outn) v(vdd) v(xdut.tp) v(xdut.tn)
-tran 1p {stop} 0 1p
-meas tran supply_v avg v(vdd) from=0 to=0.2n
-echo "supply_v = $&supply_v"
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata {wave} v(trig) v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-.endc
-.end
-"""
 
 
 def estimate(env, folder):
@@ -144,12 +90,9 @@ def estimate(env, folder):
 
 
 def fire(env, folder, code, vdd, temp, name):
-    bits = trim_bits(code)
     wave = Path(folder, name + ".txt")
-    deck = PULSE_DECK.format(code=code, header=header(env, vdd, temp), root=ROOT,
-                             stdcells=pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-                             v2=f"{{{bits[2]}*vdd}}", v1=f"{{{bits[1]}*vdd}}", v0=f"{{{bits[0]}*vdd}}",
-                             stop=f"{RECORD + 0.6e-9:.4g}", wave=wave.name)
+    columns = ["v(trig)", "v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)"]
+    deck = one_pulse_deck(env, code, vdd, temp, RECORD + 0.6e-9, wave.name, columns, columns + ["v(vdd)"])
     text = run(folder, name, deck)
     check_conditions(text, name, vdd, temp)
     data = read_wrdata(wave)

@@ -40,7 +40,7 @@ The plan of the pulser was reviewed before design work, from the requirements an
    * - DR5
      - Benches that waited 0.5 us for the bias and a trim search of nine pulses a corner needed about 10 CPU hours.
      - serious
-     - Benches start from a converged operating point with en high. The trim search estimates every code by AC and fires only codes next to the estimate. 5 ps maximum step outside the spectrum record.
+     - Benches start from a converged operating point with en high. The trim search estimates every code by AC and fires only codes next to the estimate. 5 ps maximum step outside the spectrum record. The pattern bench, now driven by pulse_seq, starts with en low and runs the full 100-cycle warm-up, which costs little because its step may grow to 50 ps while the tank is quiet.
      - CI wall time recorded in the README, pattern bench time per corner.
      - covered now
    * - DR6
@@ -53,8 +53,8 @@ The plan of the pulser was reviewed before design work, from the requirements an
      - The model mixed a differential inductance with a single-ended capacitance and missed the frequency by 29%.
      - minor
      - L and C both differential, C taken at a named bias.
-     - model_agreement row.
-     - later, with the model
+     - model_agreement row at every corner (model bench, which takes L from an AC run of tank_ind and C(code) from an AC run of the loaded core, both differential, at the 3-unit start-up tail).
+     - covered now
    * - DR8
      - An iref source returned to the vdd node would add its 10 uA to the off current.
      - minor
@@ -94,7 +94,7 @@ The plan of the pulser was reviewed before design work, from the requirements an
    * - FC2
      - At ff, 1.32 V and -20 C a tank node reached about 1.63 V, above the 1.6 V safe-operating limits of the sg13_lv model cards for the kick pair, the cross pair and the follower gates.
      - serious
-     - Reference diode with the starving devices' length (A4), tail unit of 5.93 um, and a 15 ohm centre-tap feed that damps the common-mode ring (A5). The pulse bench prints the highest tank-node voltage as tank_vmax_v.
+     - Reference diode with the starving devices' length (A4), tail unit of 5.93 um, and a centre-tap feed that damps the common-mode ring (A5), 15 ohm at first and 25 ohm since the crossing runs. The pulse bench prints the highest tank-node voltage as tank_vmax_v.
      - rows tank_voltage at every corner and tank_voltage_fast_cold, extracted core; crossing runs.
      - covered now
    * - FC3
@@ -107,7 +107,7 @@ The plan of the pulser was reviewed before design work, from the requirements an
      - Nothing measured the pin table's first trigger 0.5 us after en rises.
      - moderate
      - The wake-up bench starts from the settled off state, raises en through the input buffer and fires a pol-high pulse 0.5 us later. It also prints each bias line's error against its settled value.
-     - rows wakeup_vpk and wakeup_polarity at slow.
+     - rows wakeup_vpk and wakeup_polarity at slow. The pattern bench also starts with en low, so its first pulse follows the sequencer's 0.5 us warm-up at every corner (rows function and function_typ).
      - covered now
    * - FC5
      - polarity_mismatch sampled typ only, and the kick is weakest at slow.
@@ -148,6 +148,6 @@ The plan of the pulser was reviewed before design work, from the requirements an
    * - A5
      - (architecture change) The tank's common mode rang at each tail step and added about 25 mV to the highest tank node.
      - serious
-     - The centre tap is fed through a 15 ohm rsil, which damps the ring and lowers the common mode by about 40 mV while the tail draws. tank_ind takes vss for the resistor's substrate.
+     - The centre tap is fed through a 15 ohm rsil (25 ohm since the crossing runs), which damps the ring and lowers the common mode by about 40 mV while the tail draws. tank_ind takes vss for the resistor's substrate.
      - rows tank_voltage and tank_voltage_fast_cold.
      - covered now

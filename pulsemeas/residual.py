@@ -56,3 +56,31 @@ def residual_pct(t, vtank, triggers, before=1e-9):
     if smallest <= 0:
         raise ValueError("a pulse has zero tank peak")
     return float(100 * np.nanmax(residuals) / smallest)
+
+
+def ringdown_times(t, vtank, triggers, share=0.1):
+    """Time from each trigger until |vtank| stays below share of the smallest pulse peak.
+
+    The search for each pulse ends at the next trigger, or at the end of the
+    record for the last. A pulse whose tank never falls below the level
+    before then raises, because its ring-down cannot be read.
+    """
+    t = np.asarray(t, dtype=float)
+    magnitude = np.abs(np.asarray(vtank, dtype=float))
+    _, peaks = residual_terms(t, vtank, triggers)
+    level = share * np.min(peaks)
+    if level <= 0:
+        raise ValueError("a pulse has zero tank peak")
+    triggers = np.asarray(triggers, dtype=float)
+    ends = np.append(triggers[1:], t[-1])
+    times = np.empty(triggers.size)
+    for index, (trigger, end) in enumerate(zip(triggers, ends)):
+        window = (t >= trigger) & (t < end)
+        above = np.flatnonzero(window & (magnitude > level))
+        if above.size == 0:
+            raise ValueError(f"no tank swing above the level after the trigger at {trigger:g} s")
+        last = above[-1]
+        if last + 1 >= t.size or not window[last + 1]:
+            raise ValueError(f"the tank is still above the level at the end of the pulse at {trigger:g} s")
+        times[index] = t[last + 1] - trigger
+    return times

@@ -1,10 +1,12 @@
 import importlib.util
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from pulsemeas.bench import trim_bits  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -16,32 +18,7 @@ def load(name):
     return module
 
 
-make_pattern = load("make_pattern")
 post = load("post")
-
-
-# PATTERN SOURCE
-
-def test_prbs7_has_full_period():
-    bits = make_pattern.prbs7(0x5B, 254)
-    assert bits[:127] == bits[127:]
-    assert sum(bits[:127]) == 64
-
-
-def test_pattern_deck_matches_generator():
-    deck = (ROOT / "benches" / "pattern.sp").read_text()
-    bits = make_pattern.prbs7(0x5B, 32)
-    assert make_pattern.pwl(bits) in deck
-    assert "* bits " + "".join(map(str, bits)) in deck
-
-
-def test_pattern_changes_pol_only_while_trig_is_low():
-    bits = make_pattern.prbs7(0x5B, 32)
-    line = make_pattern.pwl(bits)
-    times = [float(t) for t in re.findall(r"([\d.]+)n \{", line)]
-    for time in times[1:]:
-        phase = (time - make_pattern.FIRST_EDGE_NS) % make_pattern.PERIOD_NS
-        assert make_pattern.HIGH_NS < phase < make_pattern.PERIOD_NS - 1.0
 
 
 # OPERATING POINT CHECK
@@ -110,8 +87,8 @@ def test_search_brackets_the_target_from_either_side(monkeypatch, frequencies, b
 
 
 def test_trim_bits_order():
-    assert pulse.trim_bits(6) == [0, 1, 1]
-    assert pulse.trim_bits(1) == [1, 0, 0]
+    assert trim_bits(6) == [0, 1, 1]
+    assert trim_bits(1) == [1, 0, 0]
 
 
 def test_conditions_must_show_the_override():

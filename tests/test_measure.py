@@ -7,7 +7,7 @@ import pytest
 from pulsemeas.envelope import crossing, envelope, highest, peak, t90
 from pulsemeas.figures import emit
 from pulsemeas.polarity import correlation_sign, first_lobe_sign, judge_pattern
-from pulsemeas.residual import residual_pct, residual_terms
+from pulsemeas.residual import residual_pct, residual_terms, ringdown_times
 from pulsemeas.spectrum import band_edges
 from pulsemeas.waveform import WaveformError, read_wrdata, to_uniform
 
@@ -365,6 +365,41 @@ def test_residual_first_trigger_window():
     assert residual_pct(t, tank + lead, triggers) == pytest.approx(3.0, rel=0.02)
     residuals, _ = residual_terms(t, tank, [t[0], triggers[1]])
     assert math.isnan(residuals[0])
+
+
+def decaying_train(taus, period=20e-9, step=2e-12):
+    """Rings of unit peak that decay with the given time constants from 1 ns after each trigger."""
+    t = np.arange(0, len(taus) * period, step)
+    triggers = [index * period for index in range(len(taus))]
+    tank = np.zeros_like(t)
+    for trigger, tau in zip(triggers, taus):
+        x = t - trigger - 1e-9
+        tank += np.where(x >= 0, np.exp(-x / tau) * np.sin(2 * np.pi * F0 * x + np.pi / 2), 0.0) * (t < trigger + period)
+    return t, tank, triggers
+
+
+def test_known_ringdown():
+    t, tank, triggers = decaying_train([0.4e-9, 0.4e-9])
+    times = ringdown_times(t, tank, triggers)
+    expected = 1e-9 + 0.4e-9 * np.log(10)
+    assert times == pytest.approx([expected, expected], abs=1.0 / F0)
+
+
+def test_ringdown_slowest_either_order():
+    forward = ringdown_times(*decaying_train([0.3e-9, 0.8e-9]))
+    backward = ringdown_times(*decaying_train([0.8e-9, 0.3e-9]))
+    slow = 1e-9 + 0.8e-9 * np.log(10)
+    assert max(forward) == pytest.approx(slow, abs=1.0 / F0)
+    assert max(backward) == pytest.approx(slow, abs=1.0 / F0)
+    assert np.argmax(forward) == 1 and np.argmax(backward) == 0
+
+
+def test_ringdown_refuses_unfinished_ring():
+    t, tank, triggers = decaying_train([0.4e-9, 20e-9])
+    with pytest.raises(ValueError):
+        ringdown_times(t, tank, triggers)
+    with pytest.raises(ValueError):
+        ringdown_times(t, np.zeros_like(t), triggers)
 
 
 # FIGURES

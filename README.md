@@ -46,9 +46,9 @@ The tank-node row holds the sg13_lv model cards' 1.6 V safe-operating limits, wh
 
 In that CI run the planted swapped-kick fault was not caught, because its patch still swapped the kick drives in the schematic of the core, which the extracted core now replaces. The patch now swaps them where the top level wires the core. In the CI run of commit 5e6a9ca in a clean clone, polarity_mismatch catches it, every row other than the pending model and logic rows gives the figure in the table, pulser ends SIGNOFF OPEN with every open item on the pending list, and the drawn core's own configuration ends SIGNOFF PASS (drc, lvs, pex, its two trim-reach rows and the layout fault).
 
-The pulse at the typical corner (waveform and energy spectrum, from the same CI run):
+The pulse at each corner (waveform and energy spectrum, from the CI run of commit 1a380fa):
 
-![pulse at typ](doc/pulse_typ.png)
+![pulse at each corner](doc/pulse_corners.png)
 
 The drawn core (build/layout/pulser_core.gds, 2342 um2, from `make layout`; picture from `klayout -zz -r layout/snapshot.py`):
 

@@ -8,12 +8,12 @@ The trim code is chosen at the crossing's process, 1.2 V and 27 C, and then held
 
 | Crossing | Conditions | Trim code | fc (GHz) | -10 dB band (GHz) | Bandwidth (GHz) | Peak (mV) | t90 (ns) | Tank node (V) | Kick polarity errors | Kick ring (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_hot | ss, worst-case passives, 1.08 V, 85 C | 2 | 7.925 | 7.14 to 8.71 | 1.58 | 211.1 | 0.956 | 1.368 | 0 | 110 |
-| fast_cold | ff, best-case passives, 1.32 V, -20 C | 4 | 8.013 | 7.08 to 8.94 | 1.86 | 192.0 | 0.477 | 1.538 | 0 | 335 |
-| fast_low_hot | ff, best-case passives, 1.08 V, 85 C | 4 | 7.993 | 7.12 to 8.86 | 1.74 | 164.2 | 0.666 | 1.280 | 0 | 181 |
-| slow_bcs | ss, best-case passives, 1.08 V, -20 C | 5 | 7.951 | 7.15 to 8.76 | 1.61 | 206.2 | 0.930 | 1.348 | 0 | 150 |
-| fast_wcs | ff, worst-case passives, 1.32 V, 85 C | 1 | 8.026 | 7.14 to 8.91 | 1.76 | 219.9 | 0.522 | 1.571 | 0 | 252 |
-| slow_high_cold | ss, worst-case passives, 1.32 V, -20 C | 2 | 7.946 | 7.04 to 8.85 | 1.81 | 256.3 | 0.607 | 1.603 | 0 | 251 |
-| fast_low_cold | ff, best-case passives, 1.08 V, -20 C | 4 | 7.969 | 7.11 to 8.82 | 1.71 | 141.2 | 0.644 | 1.252 | 0 | 201 |
+| slow_hot | ss, worst-case passives, 1.08 V, 85 C | 2 | 7.924 | 7.14 to 8.71 | 1.57 | 207.8 | 0.961 | 1.354 | 0 | 109 |
+| fast_cold | ff, best-case passives, 1.32 V, -20 C | 4 | 8.014 | 7.08 to 8.94 | 1.86 | 192.0 | 0.479 | 1.537 | 0 | 332 |
+| fast_low_hot | ff, best-case passives, 1.08 V, 85 C | 4 | 7.993 | 7.13 to 8.86 | 1.73 | 163.5 | 0.670 | 1.274 | 0 | 179 |
+| slow_bcs | ss, best-case passives, 1.08 V, -20 C | 5 | 7.951 | 7.15 to 8.75 | 1.61 | 204.8 | 0.934 | 1.341 | 0 | 150 |
+| fast_wcs | ff, worst-case passives, 1.32 V, 85 C | 1 | 8.027 | 7.15 to 8.91 | 1.76 | 219.2 | 0.525 | 1.555 | 0 | 248 |
+| slow_high_cold | ss, worst-case passives, 1.32 V, -20 C | 2 | 7.946 | 7.04 to 8.85 | 1.81 | 254.3 | 0.609 | 1.592 | 0 | 248 |
+| fast_low_cold | ff, best-case passives, 1.08 V, -20 C | 4 | 7.969 | 7.11 to 8.82 | 1.71 | 141.6 | 0.646 | 1.252 | 0 | 199 |
 
-signoff sim missed a row of signoff/pulser.toml at: slow_high_cold, fast_low_cold. Its rows are judged there with the limits of every corner, so the peak is held to 150 mV and the tank node to 1.6 V at each crossing.
+signoff sim missed a row of signoff/pulser.toml at: fast_low_cold. Its rows are judged there with the limits of every corner, so the peak is held to 150 mV and the tank node to 1.6 V at each crossing.

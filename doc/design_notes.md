@@ -50,7 +50,7 @@ At ff, 1.32 V and -20 C a tank node reached 1.633 V (pulse bench, schematic, fir
 
 Fix, in three parts:
 - The reference diode in bias_gen is 0.25/0.3 um, the length of the delay line's starving devices, at the same 0.62 V at typ. The short tail and sink devices then carry less at ff and more at ss.
-- The tank's centre tap is fed through a 15 ohm rsil in tank_ind. It damps the common-mode ring and drops the common mode by about 40 mV while the tail draws.
+- The tank's centre tap is fed through a 15 ohm rsil in tank_ind (25 ohm since, see Output swing against supply). It damps the common-mode ring and drops the common mode by about 40 mV while the tail draws.
 - The tail unit is 5.93 um, about 150 uA at typ.
 
 The highest tank node at ff, 1.32 V and -20 C is now 1.538 V and at ff with worst-case passives, 1.32 V and 85 C 1.571 V (crossing runs, extracted core). The price is about 15% of output swing at slow (204 mV against 236 mV with the reference change alone, pulse bench, extracted core).
@@ -75,6 +75,8 @@ Across the supply range the output swing changes by 30 to 45% at a fixed process
 
 Two extremes beyond the specification's crossing list miss a limit because of this spread: the tank node reaches 1.603 V at ss, 1.32 V and -20 C, and the output peak is 141 mV at ff, 1.08 V and -20 C (crossing runs, extracted core). Both are on the pending list. A clamp of two diode-connected NMOS on each kick gate cut the swing at every corner without narrowing the spread (exploratory pulse runs on the extracted core with 8 and 20 um clamps, not kept), and a delay line starved to 0.45 of its width without load trims tracked better (tau 145 to 192 ps over the grid) but lengthened t90 at ss, 85 C to 1.08 ns. A kick drive from a level that does not follow vdd is the fix still open.
 
+A centre-tap feed of 25 ohm in place of 15 ohm lowers the tank's common mode further while the tail draws. It brings the tank node at ss, 1.32 V and -20 C to 1.592 V and at fast to 1.566 V, and leaves the output peak at ff, 1.08 V and -20 C at 141.6 mV, while t90 at ss, 1.08 V and 85 C grows from 0.956 to 0.961 ns. With 40 ohm the node falls only to 1.585 V and t90 grows to 0.975 ns (pulse runs at those points on the extracted core, 2026-12-22). The 25 ohm feed is kept, which closes the tank-node case. The low peak at ff, 1.08 V and -20 C stays open after four attempts (two clamp sizes, the wider-starved delay line and the feed), because none of them moves the kick drive off vdd. It needs a reference or a regulated rail for the kick gates, which the architecture does not contain, so it is left for a change of the architecture with its own review.
+
 ## Both kicks when pol breaks set-up
 
 At slow a pol edge about 0.24 ns before trig left the master of the polarity flip-flop near mid-rail, because the slave's keepers fought it through the open slave gates. Both selects read high, d2 drove both kick gates (the second one up to 458 mV) and the ring fell below 50 mV (polsweep bench, schematic, slow, first kick_drv).
@@ -98,3 +100,21 @@ The four budgets that the first circuit missed or did not measure, with the runs
 The swapped-kick fault patched the kick devices in circuits/pulser_core.spice. Once the core got its layout key, every bench simulated the extracted core instead, so the patch changed nothing and the CI run of commit 6a7660d reported that polarity_mismatch did not go from pass to fail.
 
 Fix: the patch now swaps kp and kn where circuits/pulser.spice wires the core, which the benches still simulate, and `signoff run signoff/pulser.toml --only faults` catches it.
+
+## Pattern bench driven by the sequencer
+
+The first deck that ran pulse_seq through d_cosim kept the wake-up bench's tight truncation tolerance (trtol 0.1) with a 50 ps maximum step. The 0.5 us warm-up cost only about 13,000 steps, but the step fell to about 1.4 ps while the tank rang, and the run took 12.6 min at typ. Its record also failed the post-processing, because seven digits could not tell apart the sub-picosecond steps that ngspice takes after each logic event, so time stamps repeated.
+
+Fix: the default truncation tolerance (XSPICE lowers it to 1 by itself) with the 50 ps maximum step, and twelve digits in the record. The step now sits near 2 ps during the pulses and 12 ps between them, and the run takes 7.7 min at typ. A trial run at typ with a fixed 5 ps maximum and a stand-in sequencer read the same smallest pulse (190.7 mV) and residual, in 16.5 min (scratch `signoff sim pattern` runs, 2026-12-22).
+
+## Pin capacitance at the slow corner
+
+The pin-capacitance deck needs an operating point rather than a transient, and at slow the operating point landed on the mid-rail solution of the run loop (run at 0.52 V) even with a nodeset, because the direct solve failed and gmin stepping drops the nodeset.
+
+Fix: the deck holds run and the run flip-flop's slave at their idle levels through 10 kohm, which carry no current at the idle point. At typ and fast the capacitances agree to four digits with and without the holds, and the deck prints them only when run and win are idle.
+
+## Model against the transistors
+
+The first cut of the model met the agreement row with no large-signal term: the tank resonance from L of an AC run of tank_ind and C(code) of an AC run of the loaded core at the 3-unit start-up tail lies 0.8 to 1.2% below the spectral centre of the whole-pulser transient at the same code (model bench at typ, slow and fast, extracted core). The model's trim choice can differ by one code from the pulse bench's, which fires pulses, because of that offset.
+
+Two points stay open. The envelope error against the ideal 1, 3, 7, 15 staircase is 31 to 39%, because the tank's 0.4 ns time constant smooths the 120 ps steps, which the architecture already budgets. With the PSP devices the integrated noise spectrum reads about 20% above ngspice's own total of the device contributions (319 against 266 uV at typ), while a plain RC agrees, and the bench keeps the larger figure. The polarity estimate is below 1e-4000 either way.
