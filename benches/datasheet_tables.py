@@ -66,9 +66,14 @@ def conditions(measured):
     return "; ".join(corners)
 
 
+LOGIC_SOURCES = {"seq": "RTL in Icarus", "flow": "routed sequencer"}
+
+
 def bench_source(run, bench):
     if bench == "model":
         return "model"
+    if bench in LOGIC_SOURCES:
+        return LOGIC_SOURCES[bench]
     cells = sorted(Path(run, "spec", bench).glob("*/cells.spice"))
     if not cells:
         return ""
