@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # would hide the model package.
 sys.path = [str(ROOT)] + [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 from model import pulser_model as pm  # noqa: E402
-from pulsemeas.bench import check_conditions, environment, header, one_pulse_deck, run  # noqa: E402
+from pulsemeas.bench import TRIM_FROM_CODE, check_conditions, environment, header, one_pulse_deck, run  # noqa: E402
 from pulsemeas.envelope import crossing, envelope  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import pdk_root, write_spiceinit  # noqa: E402
@@ -34,12 +34,6 @@ NOISE_SPAN = ("10meg", "100g")
 
 def stdcells():
     return pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-
-
-def trim_sources():
-    return ("vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}\n"
-            "vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}\n"
-            "vtrim2 trim2 0 {vdd*floor(code/4)}\n")
 
 
 # The core sees the next stage as in a pulse: window open, sinks on and the
@@ -193,7 +187,6 @@ wrdata kick.txt v(trig) v(kn) vtank
 """
 
 
-
 # ADMITTANCES
 
 SWEEP = """alterparam code={code}
@@ -210,7 +203,7 @@ wrdata {tag}_core_{code}_{units} g b
 def admittances(env, folder, tag, vdd, temp, pairs):
     sweeps = "".join(SWEEP.format(code=code, units=units, tag=tag) for code, units in pairs)
     deck = ADMITTANCE_DECK.format(header=header(env, vdd, temp), start=START_UNITS, tag=tag,
-                                  core=LOADED_CORE.format(unit=UNIT_A), trim=trim_sources(), sweeps=sweeps)
+                                  core=LOADED_CORE.format(unit=UNIT_A), trim=TRIM_FROM_CODE, sweeps=sweeps)
     text = run(BENCH, folder, tag, deck)
     check_conditions(BENCH, text, tag, vdd, temp)
     tank = read_wrdata(Path(folder, f"{tag}_tank"))
@@ -239,7 +232,7 @@ def tank_frequencies(found):
 # TRANSIENTS
 
 def tail_staircase(env, folder, vdd, temp, code):
-    blocks = BLOCKS.format(stdcells=stdcells(), code=code, trim=trim_sources())
+    blocks = BLOCKS.format(stdcells=stdcells(), code=code, trim=TRIM_FROM_CODE)
     deck = TAIL_DECK.format(header=header(env, vdd, temp), blocks=blocks, stop=f"{TAIL_RECORD + 0.2e-9:.4g}")
     text = run(BENCH, folder, "tail", deck)
     check_conditions(BENCH, text, "tail", vdd, temp)
@@ -249,7 +242,7 @@ def tail_staircase(env, folder, vdd, temp, code):
 
 
 def kick_ring(env, folder, vdd, temp, code, cs_v, period):
-    blocks = BLOCKS.format(stdcells=stdcells(), code=code, trim=trim_sources())
+    blocks = BLOCKS.format(stdcells=stdcells(), code=code, trim=TRIM_FROM_CODE)
     deck = KICK_DECK.format(header=header(env, vdd, temp), blocks=blocks, cs_v=f"{cs_v:.6g}",
                             stop=f"{TAIL_RECORD + 0.2e-9:.4g}")
     text = run(BENCH, folder, "kick", deck)
@@ -295,7 +288,7 @@ def pulse(env, folder, vdd, temp, code):
 
 def tank_noise(env, folder, vdd, temp, code):
     deck = NOISE_DECK.format(header=header(env, vdd, temp), code=code, start=START_UNITS,
-                             core=LOADED_CORE.format(unit=UNIT_A), trim=trim_sources(),
+                             core=LOADED_CORE.format(unit=UNIT_A), trim=TRIM_FROM_CODE,
                              low=NOISE_SPAN[0], high=NOISE_SPAN[1])
     text = run(BENCH, folder, "noise", deck)
     check_conditions(BENCH, text, "noise", vdd, temp)

@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pulsemeas import bench  # noqa: E402
-from pulsemeas.bench import header, one_pulse_deck  # noqa: E402
+from pulsemeas.bench import TRIM_FROM_CODE, header, one_pulse_deck  # noqa: E402
 from pulsemeas.envelope import crossing, highest, peak, t90  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import write_spiceinit  # noqa: E402
@@ -49,10 +49,7 @@ xbuf tp tn 0 vb_buf outp outn vdd 0 out_buf
 cwire_tp tp 0 10f
 cwire_tn tn 0 10f
 itail cs 0 {tail}
-vtrim0 trim0 0 {{vdd*(code-2*floor(code/2))}}
-vtrim1 trim1 0 {{vdd*(floor(code/2)-2*floor(code/4))}}
-vtrim2 trim2 0 {{vdd*floor(code/4)}}
-iac tp tn dc 0 ac 1
+{trim}iac tp tn dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -72,9 +69,9 @@ echo "supply_v = $&supply_v"
 """
 
 
-
 def estimate(env, folder):
     deck = AC_DECK.format(header=header(env, TRIM_VDD, TRIM_TEMP), tail=START_UNITS * UNIT_A,
+                          trim=TRIM_FROM_CODE,
                           codes=" ".join(str(c) for c in CODES))
     text = run(folder, "trim_ac", deck)
     check_conditions(text, "trim_ac", TRIM_VDD, TRIM_TEMP)

@@ -72,6 +72,12 @@ wrdata {wave} {columns}
 """
 
 
+# Trim pins from a deck parameter named code, for decks that alter it.
+TRIM_FROM_CODE = ("vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}\n"
+                  "vtrim1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}\n"
+                  "vtrim2 trim2 0 {vdd*floor(code/4)}\n")
+
+
 def trim_bits(code):
     """Trim pins trim0, trim1, trim2 of a code, least significant first."""
     return [(code >> bit) & 1 for bit in range(3)]
