@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import datetime
 import json
 import subprocess
 import sys
@@ -10,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import pulser_model as pm  # noqa: E402
+from pulsemeas.revision import run_stamp  # noqa: E402
 
 FOLDER = ROOT / "build" / "model_sweep"
 TABLE = ROOT / "doc" / "model_sweep.md"
@@ -71,18 +71,6 @@ def power_rows(results):
     return lines
 
 
-def design_revision():
-    """Commit of the checkout, marked when the circuits or benches differ from it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "circuits", "benches", "model", "layout"],
-                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "outside a git checkout"
-    return f"commit {commit}" + (" with uncommitted changes" if dirty else "")
-
-
 def document(results, failed, day):
     runs = "`signoff sim signoff/pulser.toml model --corner C --at temp=T --samples 0 -j 1` for C in " \
            f"{', '.join(CORNERS)} and T in {', '.join(str(t) for t in TEMPERATURES)} C, {day}"
@@ -125,7 +113,7 @@ def main():
             continue
         if status[case] != 0:
             failed[case] = f"signoff exit {status[case]}, see build/model_sweep/{case[0]}_{case[1]}.log"
-    TABLE.write_text(document(results, failed, f"{datetime.date.today().isoformat()}, design of {design_revision()}"))
+    TABLE.write_text(document(results, failed, run_stamp()))
     print(TABLE.read_text())
     if failed:
         sys.exit(f"sweep: {len(failed)} of {len(cases)} runs failed; see build/model_sweep/")
