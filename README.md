@@ -17,7 +17,7 @@ This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio s
 
 ## Results
 
-The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The figures come from the CI run (`.ci/run`) of commit 0d40003 on 2026-12-22 in a clean clone, which ended SIGNOFF PASS for both configurations (pulser and its drawn core) with 174 tests passed and every planted fault caught. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` with the same design), and the margin column the distance from the limit at the worst corner or crossing.
+The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The figures come from the CI run (`.ci/run`) of commit 0d40003 on 2026-12-22 in a clean clone, which ended SIGNOFF PASS for both configurations (pulser and its drawn core) with 174 tests passed and every planted fault caught. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` at commit 477cff6, whose circuits are those of 0d40003), and the margin column the distance from the limit at the worst corner or crossing.
 
 | Row | Limit | typ | slow | fast | Worst crossing | Margin |
 |---|---|---|---|---|---|---|

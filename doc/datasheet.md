@@ -150,7 +150,7 @@ Untrimmed, at the middle code 3, the AC estimate spreads from 7.828 GHz at slow 
 
 ## Crossings
 
-The pulse and kick benches were also run at the crossings that the specification's ranges allow, with the trim code chosen at the crossing's process, 1.2 V and 27 C (doc/crossings.md, `make crossings` with the design of commit 0d40003, extracted core). Every specified crossing holds every row.
+The pulse and kick benches were also run at the crossings that the specification's ranges allow, with the trim code chosen at the crossing's process, 1.2 V and 27 C (doc/crossings.md, `make crossings` at commit 477cff6, whose circuits are those of commit 0d40003, extracted core). Every specified crossing holds every row.
 
 | Crossing | Code | fc (GHz) | -10 dB band (GHz) | Peak (mV) | t90 (ns) | Tank node (V) | Kick ring (mV) |
 |---|---|---|---|---|---|---|---|
