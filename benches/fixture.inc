@@ -2,7 +2,7 @@
 vsup vdd 0 {vdd}
 vdrv drv 0 {vdd}
 vrefsup refsup 0 {vdd}
-iref_src refsup iref 10u
+iref_src refsup iref {iref}
 
 * INPUT DRIVERS
 xdrv_trig trig trig_src drv 0 sg13g2_buf_1
