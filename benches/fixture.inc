@@ -2,6 +2,8 @@
 vsup vdd 0 {vdd}
 vdrv drv 0 {vdd}
 vrefsup refsup 0 {vdd}
+* signoff restates a row's iref after the deck, which overrides this default
+.param iref=10u
 iref_src refsup iref {iref}
 
 * INPUT DRIVERS

@@ -16,6 +16,6 @@ let vtank = v(xdut.tp) - v(xdut.tn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata kick.txt v(trig) v(pol) v(outp) v(outn) v(xdut.kp) v(xdut.kn) vtank
+wrdata kick.txt v(trig) v(pol) v(outp) v(outn) v(xdut.kp) v(xdut.kn) vtank v(xdut.tp) v(xdut.tn)
 .endc
 .end

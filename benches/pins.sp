@@ -4,6 +4,7 @@ input capacitance of trig, pol and en at the idle operating point
 * SUPPLIES
 vsup vdd 0 {vdd}
 vrefsup refsup 0 {vdd}
+.param iref=10u
 iref_src refsup iref {iref}
 
 * PIN SOURCES

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pulsemeas.envelope import crossing, envelope  # noqa: E402
+from pulsemeas.envelope import crossing, envelope, highest  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import operating_point_fell_back  # noqa: E402
 from pulsemeas.polarity import judge_pattern  # noqa: E402
@@ -75,6 +75,8 @@ def kick(folder, vdd):
         rings.append(float(np.interp(end + CARRIER_PERIOD, tu, env)))
     emit("polarity_errors", result["polarity_errors"], "{:d}")
     emit("kick_mv", 1e3 * min(rings))
+    emit("vpk_min_mv", 1e3 * min(result["peak_out"]))
+    emit("tank_vmax_v", highest(t, [wave["v(xdut.tp)"], wave["v(xdut.tn)"]]))
 
 
 def wakeup(folder, vdd):

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pulsemeas import bench  # noqa: E402
 from pulsemeas.bench import TRIM_FROM_CODE, header, one_pulse_deck  # noqa: E402
-from pulsemeas.envelope import crossing, highest, peak, t90  # noqa: E402
+from pulsemeas.envelope import crossing, highest, latency, lowest_while, peak, t90  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import write_spiceinit  # noqa: E402
 from pulsemeas.spectrum import band_edges  # noqa: E402
@@ -88,7 +88,8 @@ def estimate(env, folder):
 
 def fire(env, folder, code, vdd, temp, name):
     wave = Path(folder, name + ".txt")
-    columns = ["v(trig)", "v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)"]
+    columns = ["v(trig)", "v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.win)",
+               "v(xdut.xbuf.sp)", "v(xdut.xbuf.sn)"]
     deck = one_pulse_deck(env, code, vdd, temp, RECORD + 0.6e-9, wave.name, columns, columns + ["v(vdd)"])
     text = run(folder, name, deck)
     check_conditions(text, name, vdd, temp)
@@ -98,8 +99,9 @@ def fire(env, folder, code, vdd, temp, name):
     t_trig = crossing(t, data["v(trig)"], vdd / 2, rising=True)
     band = band_edges(t, vout, t_trig, record=RECORD)
     tank_top = highest(t, [data["v(xdut.tp)"], data["v(xdut.tn)"]])
+    sink_bottom = lowest_while(t, [data["v(xdut.xbuf.sp)"], data["v(xdut.xbuf.sn)"]], data["v(xdut.win)"], vdd / 2)
     return {"band": band, "vpk": peak(t, vout, t_trig, t_trig + RECORD), "t90": t90(t, vout, t_trig),
-            "tank_top": tank_top}
+            "latency": latency(t, vout, t_trig), "tank_top": tank_top, "sink_bottom": sink_bottom}
 
 
 def search(env, folder, resonance):
@@ -135,6 +137,8 @@ def main():
     emit("vpk_mv", 1e3 * result["vpk"])
     emit("t90_ns", 1e9 * result["t90"])
     emit("tank_vmax_v", result["tank_top"])
+    emit("latency_ns", 1e9 * result["latency"])
+    emit("sink_vmin_v", result["sink_bottom"])
 
 
 if __name__ == "__main__":

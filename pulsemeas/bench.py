@@ -7,20 +7,35 @@ from pathlib import Path
 from .kit import operating_point_fell_back, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
+IREF_DEFAULT = "10e-6"
 
 
 def environment(bench):
     try:
-        return {key: os.environ["SIGNOFF_" + key] for key in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP")}
+        env = {key: os.environ["SIGNOFF_" + key] for key in ("HEADER", "NETLIST", "DIR", "VDD", "TEMP")}
     except KeyError as missing:
         sys.exit(f"{bench}: {missing} is not set; run this bench through signoff")
+    env["IREF"] = os.environ.get("SIGNOFF_IREF", IREF_DEFAULT)
+    return env
 
 
 def header(env, vdd, temp):
     # The corner header sets the corner's own supply and temperature, so a
     # deck at other conditions overrides both after it and checks the log.
-    return (f".include {env['HEADER']}\n.temp {temp}\n.param vdd={vdd}\n"
+    return (f".include {env['HEADER']}\n.temp {temp}\n.param vdd={vdd}\n.param iref={iref(env)}\n"
             f".include {env['NETLIST']}\n")
+
+
+def iref(env):
+    """Bench reference current of a run, a row's own value where it sets one."""
+    value = env.get("IREF", IREF_DEFAULT)
+    try:
+        amps = float(value)
+    except ValueError:
+        sys.exit(f"bench: iref {value!r} is not a number")
+    if not 0 < amps < 1e-3:
+        sys.exit(f"bench: iref {value!r} is outside 0 to 1 mA")
+    return f"{amps:.6g}"
 
 
 def run(bench, folder, name, deck):
@@ -51,6 +66,7 @@ ONE_PULSE = """* one pulse at code {code}
 .include {stdcells}
 .include {root}/circuits/pulser.spice
 .include {root}/benches/fixture.inc
+.param iref={iref}
 vtrig trig_src 0 pulse(0 {{vdd}} 0.2n 50p 50p 2n 100n)
 vpol pol_src 0 {{vdd}}
 ven en_src 0 {{vdd}}
@@ -86,7 +102,7 @@ def trim_bits(code):
 def one_pulse_deck(env, code, vdd, temp, stop, wave, columns, saves, lets=""):
     """Whole-pulser deck that fires one pol-high pulse at a trim code and records the columns."""
     bits = trim_bits(code)
-    return ONE_PULSE.format(code=code, header=header(env, vdd, temp), root=ROOT,
+    return ONE_PULSE.format(code=code, header=header(env, vdd, temp), root=ROOT, iref=iref(env),
                             stdcells=pdk_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
                             v2=f"{{{bits[2]}*vdd}}", v1=f"{{{bits[1]}*vdd}}", v0=f"{{{bits[0]}*vdd}}",
                             stop=f"{stop:.4g}", wave=wave, columns=" ".join(columns), saves=" ".join(saves),

@@ -42,15 +42,38 @@ def t90(t, v, t_trigger, dt=1e-12):
 
     Only the envelope after t_trigger is searched, for its peak as well.
     """
+    return rise_to(t, v, t_trigger, 0.9, dt)
+
+
+def latency(t, v, t_trigger, dt=1e-12):
+    """Time from t_trigger until the envelope of v first reaches half its peak."""
+    return rise_to(t, v, t_trigger, 0.5, dt)
+
+
+def rise_to(t, v, t_trigger, share, dt=1e-12):
+    """Time from t_trigger until the envelope of v first reaches share of its later peak."""
     tu, env = envelope(t, v, dt)
     after = tu >= t_trigger
     if np.count_nonzero(after) < 2:
         raise ValueError(f"no data after the trigger at {t_trigger:g} s")
     tu, env = tu[after], env[after]
-    level = 0.9 * np.max(env)
+    level = share * np.max(env)
     if level <= 0:
         raise ValueError("signal is zero after the trigger")
     return crossing(tu, env, level, rising=True, after=t_trigger, inclusive=True) - t_trigger
+
+
+def lowest_while(t, nodes, gate, level):
+    """Lowest value that any of the node voltages reaches while gate is above level."""
+    if not nodes:
+        raise ValueError("no node voltages given")
+    keep = np.asarray(gate, dtype=float) > level
+    if not np.any(keep):
+        raise ValueError(f"the gate never rises above {level:g}")
+    bottoms = [np.min(np.asarray(v, dtype=float)[keep]) for v in nodes]
+    if not all(np.isfinite(bottoms)):
+        raise ValueError("a node voltage is not finite")
+    return float(min(bottoms))
 
 
 def crossing(t, v, level, rising=True, after=None, inclusive=False):

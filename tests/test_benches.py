@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pulsemeas.bench import trim_bits  # noqa: E402
+from pulsemeas.bench import header, iref, trim_bits  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -100,3 +100,17 @@ def test_conditions_must_show_the_override():
         pulse.check_conditions(good.replace("1.2", "1.08"), "deck", 1.2, 27.0)
     with pytest.raises(SystemExit):
         pulse.check_conditions("Doing analysis at TEMP = 27.000000\n", "deck", 1.2, 27.0)
+
+
+def test_iref_default_and_row_value():
+    assert iref({}) == "1e-05"
+    assert iref({"IREF": "9e-06"}) == "9e-06"
+    text = header({"HEADER": "h.spice", "NETLIST": "n.spice", "IREF": "1.1e-05"}, 1.2, 27)
+    assert ".param iref=1.1e-05" in text
+    assert text.index(".param iref") < text.index("n.spice")
+
+
+@pytest.mark.parametrize("value", ["9u", "", "-1e-5", "0", "1"])
+def test_iref_garbled_or_absurd_fails(value):
+    with pytest.raises(SystemExit):
+        iref({"IREF": value})

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pulsemeas.envelope import crossing, envelope, highest, peak, t90
+from pulsemeas.envelope import crossing, envelope, highest, latency, lowest_while, peak, t90
 from pulsemeas.figures import emit
 from pulsemeas.polarity import correlation_sign, first_lobe_sign, judge_pattern
 from pulsemeas.residual import residual_pct, residual_terms, ringdown_times
@@ -166,6 +166,45 @@ def test_t90_known_rise():
     v = early + gaussian_burst(t, trigger + 0.6e-9, sigma, 0.5)
     expected = 0.6e-9 - sigma * math.sqrt(-2 * math.log(0.9))
     assert t90(t, v, trigger) == pytest.approx(expected, abs=3e-12)
+
+
+def test_latency_known_rise():
+    t = ragged_time(5e-9)
+    trigger, sigma = 1.0e-9, 0.2e-9
+    v = gaussian_burst(t, trigger + 0.6e-9, sigma, 0.5)
+    expected = 0.6e-9 - sigma * math.sqrt(2 * math.log(2))
+    assert latency(t, v, trigger) == pytest.approx(expected, abs=3e-12)
+    assert latency(t, v, trigger - 0.2e-9) == pytest.approx(expected + 0.2e-9, abs=3e-12)
+
+
+def test_latency_refuses_silent_record():
+    t = ragged_time(3e-9)
+    with pytest.raises(ValueError):
+        latency(t, np.zeros_like(t), 1e-9)
+    with pytest.raises(ValueError):
+        latency(t, gaussian_burst(t, 1e-9, 0.2e-9, 0.5), 4e-9)
+
+
+def test_lowest_while_gate_either_order():
+    t = ragged_time(4e-9)
+    gate = np.where((t > 1e-9) & (t < 3e-9), 1.2, 0.0)
+    deep_outside = 0.5 - gaussian_burst(t, 0.5e-9, 0.1e-9, 0.45)
+    sp = 0.5 - gaussian_burst(t, 2e-9, 0.2e-9, 0.2)
+    sn = 0.5 - gaussian_burst(t, 2.2e-9, 0.2e-9, 0.3)
+    assert lowest_while(t, [sp, sn], gate, 0.6) == pytest.approx(0.2, abs=2e-3)
+    assert lowest_while(t, [sn, sp], gate, 0.6) == pytest.approx(0.2, abs=2e-3)
+    assert lowest_while(t, [deep_outside], gate, 0.6) == pytest.approx(0.5, abs=2e-3)
+
+
+def test_lowest_while_refuses_bad_input():
+    t = ragged_time(2e-9)
+    gate = np.full_like(t, 1.2)
+    with pytest.raises(ValueError):
+        lowest_while(t, [], gate, 0.6)
+    with pytest.raises(ValueError):
+        lowest_while(t, [np.zeros_like(t)], np.zeros_like(t), 0.6)
+    with pytest.raises(ValueError):
+        lowest_while(t, [np.full_like(t, np.nan)], gate, 0.6)
 
 
 def test_peak_uses_window():
