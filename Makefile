@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/pulser.toml
 
-.PHONY: all venv gmid test pulse rtl signoff crossings model-sweep plots pending clean
+.PHONY: all venv gmid test pulse rtl signoff crossings mismatch model-sweep plots pending clean
 
 all: gmid
 
@@ -35,9 +35,14 @@ build/rtl/pattern_seq.vvp: rtl/pulse_seq.sv benches/pattern_seq.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# Runs outside CI, about seven minutes on seven cores, and writes doc/crossings.md.
+# Runs outside CI, about fifteen minutes on seven cores, and writes doc/crossings.md.
 crossings: venv layout
 	$(PYTHON) benches/crossings.py -j 7
+
+# Runs outside CI, thirty mismatch samples at slow and at fast (about ten minutes on
+# seven cores), and writes doc/mismatch.md.
+mismatch: venv layout
+	$(PYTHON) benches/mismatch.py -j 7
 
 # Runs outside CI, nine model runs two at a time (about 13 minutes), and writes doc/model_sweep.md.
 model-sweep: venv layout

@@ -44,12 +44,28 @@ CROSSINGS = [
     ("fast_low_hot", "ff, best-case passives, 1.08 V, 85 C", ["--corner", "fast", "--at", "temp=85", "--at", "vdd=1.08"]),
     ("slow_bcs", "ss, best-case passives, 1.08 V, -20 C", ["--corner", "slow_bcs", "--at", "temp=-20", "--at", "vdd=1.08"]),
     ("fast_wcs", "ff, worst-case passives, 1.32 V, 85 C", ["--corner", "fast_wcs", "--at", "temp=85", "--at", "vdd=1.32"]),
-    # Beyond the specification's list: each process at the other end of the supply range.
+    # Beyond the specification's list: each process at both ends of the supply range.
     ("slow_high_cold", "ss, worst-case passives, 1.32 V, -20 C", ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.32"]),
     ("fast_low_cold", "ff, best-case passives, 1.08 V, -20 C", ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.08"]),
+    ("typ_low", "tt, 1.08 V, 27 C", ["--corner", "typ", "--at", "vdd=1.08"]),
+    ("typ_high", "tt, 1.32 V, 27 C", ["--corner", "typ", "--at", "vdd=1.32"]),
+    ("typ_cold", "tt, 1.2 V, -20 C", ["--corner", "typ", "--at", "temp=-20"]),
+    ("typ_hot", "tt, 1.2 V, 85 C", ["--corner", "typ", "--at", "temp=85"]),
+    # The bench reference at the ends of its operating range, 9 and 11 uA.
+    ("slow_iref_low", "ss, worst-case passives, 1.08 V, -20 C, iref 9 uA",
+     ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.08", "--at", "iref=9e-6"]),
+    ("fast_low_cold_iref_low", "ff, best-case passives, 1.08 V, -20 C, iref 9 uA",
+     ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.08", "--at", "iref=9e-6"]),
+    ("fast_iref_high", "ff, best-case passives, 1.32 V, 85 C, iref 11 uA",
+     ["--corner", "fast", "--at", "temp=85", "--at", "vdd=1.32", "--at", "iref=11e-6"]),
+    ("fast_cold_iref_high", "ff, best-case passives, 1.32 V, -20 C, iref 11 uA",
+     ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.32", "--at", "iref=11e-6"]),
+    ("slow_high_cold_iref_high", "ss, worst-case passives, 1.32 V, -20 C, iref 11 uA",
+     ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.32", "--at", "iref=11e-6"]),
 ]
 
-PULSE = ["trim_code", "fc_ghz", "f_low_ghz", "f_high_ghz", "bw_ghz", "vpk_mv", "t90_ns", "tank_vmax_v"]
+PULSE = ["trim_code", "fc_ghz", "f_low_ghz", "f_high_ghz", "bw_ghz", "vpk_mv", "t90_ns", "tank_vmax_v",
+         "latency_ns", "sink_vmin_v"]
 KICK = ["polarity_errors", "kick_mv"]
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
@@ -103,27 +119,30 @@ def table(results, stamp):
         "    signoff sim build/crossings/crossings.toml pulse kick --samples 0 -j 1 --corner ... [--at ...]",
         "",
         "The trim code is chosen at the crossing's process, 1.2 V and 27 C, and then held at the crossing's "
-        "supply and temperature. The kick bench runs without mismatch here.",
+        "supply and temperature. The kick bench runs without mismatch here. The latency runs from the trigger "
+        "edge to the envelope's 50% point, and the sink drain is the lowest drain voltage of the output sinks "
+        "while the buffer window is open.",
         "",
         "| Crossing | Conditions | Trim code | fc (GHz) | -10 dB band (GHz) | Bandwidth (GHz) | Peak (mV) "
-        "| t90 (ns) | Tank node (V) | Kick polarity errors | Kick ring (mV) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| t90 (ns) | Tank node (V) | Latency (ns) | Sink drain (V) | Kick polarity errors | Kick ring (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     failed = []
     missed = []
     for name, conditions, _ in CROSSINGS:
         status, command = results[name]
         try:
-            trim, fc, low, high, bw, vpk, t90, top = read_figures(bench_log(name, "pulse", "command.log"), PULSE)
+            trim, fc, low, high, bw, vpk, t90, top, delay, sink = read_figures(
+                bench_log(name, "pulse", "command.log"), PULSE)
             errors, ring = read_figures(bench_log(name, "kick", "post.log"), KICK)
         except ValueError as problem:
             failed.append(name)
-            lines.append(f"| {name} | {conditions} | no figures from `{command}` (exit {status}): {problem} |||||||||")
+            lines.append(f"| {name} | {conditions} | no figures from `{command}` (exit {status}): {problem} |||||||||||")
             continue
         if status != 0:
             missed.append(name)
         lines.append(f"| {name} | {conditions} | {trim:.0f} | {fc:.3f} | {low:.2f} to {high:.2f} | {bw:.2f} "
-                     f"| {vpk:.1f} | {t90:.3f} | {top:.3f} | {errors:.0f} | {ring:.0f} |")
+                     f"| {vpk:.1f} | {t90:.3f} | {top:.3f} | {delay:.3f} | {sink:.3f} | {errors:.0f} | {ring:.0f} |")
     if missed:
         lines += ["", "signoff sim missed a row of signoff/pulser.toml at: " + ", ".join(missed) + ". "
                   "Its rows are judged there with the limits of every corner, so the peak is held to 150 mV "

@@ -40,7 +40,7 @@ def stdcells():
 # antenna load on the followers.
 LOADED_CORE = """vsup vdd 0 {{vdd}}
 vrefsup refsup 0 {{vdd}}
-iref_src refsup iref {iref}
+iref_src refsup iref {{iref}}
 ven en 0 {{vdd}}
 vwin win 0 {{vdd}}
 xbias iref en vb_tail vb_buf vb_dly vdd 0 bias_gen
@@ -119,7 +119,7 @@ BLOCKS = """.include {stdcells}
 vsup vdd 0 {{vdd}}
 vdrv drv 0 {{vdd}}
 vrefsup refsup 0 {{vdd}}
-iref_src refsup iref {iref}
+iref_src refsup iref {{iref}}
 xdrv_trig trig trig_src drv 0 sg13g2_buf_1
 xdrv_pol pol pol_src drv 0 sg13g2_buf_1
 xdrv_en en en_src drv 0 sg13g2_buf_1

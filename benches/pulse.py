@@ -40,7 +40,7 @@ AC_DECK = """* tank resonance for every trim code
 .param code=0
 vsup vdd 0 {{vdd}}
 vrefsup refsup 0 {{vdd}}
-iref_src refsup iref {iref}
+iref_src refsup iref {{iref}}
 ven en 0 {{vdd}}
 xbias iref en vb_tail vb_buf vb_dly vdd 0 bias_gen
 xcore tp tn cs 0 0 trim0 trim1 trim2 0 pulser_core

@@ -114,3 +114,52 @@ def test_iref_default_and_row_value():
 def test_iref_garbled_or_absurd_fails(value):
     with pytest.raises(SystemExit):
         iref({"IREF": value})
+
+
+# DECK TEMPLATES
+
+class Captured(Exception):
+    pass
+
+
+def capture(module, monkeypatch):
+    decks = []
+
+    def fake_run(*args):
+        decks.append(args[-1])
+        raise Captured
+
+    monkeypatch.setattr(module, "run", fake_run)
+    return decks
+
+
+ENV = {"HEADER": "h.spice", "NETLIST": "n.spice", "IREF": "9e-06"}
+
+
+def test_pulse_decks_take_iref_from_the_header(monkeypatch):
+    pulse = load("pulse")
+    decks = capture(pulse, monkeypatch)
+    with pytest.raises(Captured):
+        pulse.estimate(ENV, "folder")
+    with pytest.raises(Captured):
+        pulse.fire(ENV, "folder", 3, 1.2, 27, "pulse")
+    for deck in decks:
+        assert ".param iref=9e-06" in deck
+        assert "iref_src refsup iref {iref}" in deck or "fixture.inc" in deck
+
+
+def test_model_decks_take_iref_from_the_header(monkeypatch):
+    model = load("model")
+    decks = capture(model, monkeypatch)
+    calls = [lambda: model.admittances(ENV, "folder", "adm", 1.2, 27, [(3, 1)]),
+             lambda: model.tail_staircase(ENV, "folder", 1.2, 27, 3),
+             lambda: model.kick_ring(ENV, "folder", 1.2, 27, 3, 0.5, 125e-12),
+             lambda: model.pulse(ENV, "folder", 1.2, 27, 3),
+             lambda: model.tank_noise(ENV, "folder", 1.2, 27, 3)]
+    for call in calls:
+        with pytest.raises(Captured):
+            call()
+    assert len(decks) == len(calls)
+    for deck in decks:
+        assert ".param iref=9e-06" in deck
+        assert "iref_src refsup iref {iref}" in deck or "fixture.inc" in deck
