@@ -24,11 +24,11 @@ vtrim0 trim0 0 {vdd}
 
 .control
 save v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn)
-* The 50 ps maximum step serves the 0.5 us warm-up. While the tank rings the
-* truncation error holds the step near 2 ps. A trial run at typ with a fixed 5 ps
-* maximum (and a stand-in sequencer with another pol sequence) read the same
-* smallest pulse, 190.7 mV, and residual, in twice the time.
-tran 1p 1145n 0 50p
+* The maximum step only matters while the tank is quiet (warm-up and the gaps
+* between pulses); while it rings the truncation error holds the step near 2 ps.
+* At typ a 200 ps maximum read the same smallest pulse (190.5 mV) as 50 ps in
+* about 10% less time, and a looser reltol (1e-3) lost 8% of it.
+tran 1p 1145n 0 200p
 let vtank = v(xdut.tp) - v(xdut.tn)
 set wr_singlescale
 set wr_vecnames

@@ -107,6 +107,18 @@ The first deck that ran pulse_seq through d_cosim kept the wake-up bench's tight
 
 Fix: the default truncation tolerance (XSPICE lowers it to 1 by itself) with the 50 ps maximum step, and twelve digits in the record. The step now sits near 2 ps during the pulses and 12 ps between them, and the run takes 7.7 min at typ. A trial run at typ with a fixed 5 ps maximum and a stand-in sequencer read the same smallest pulse (190.7 mV) and residual, in 16.5 min (scratch `signoff sim pattern` runs, 2026-12-22).
 
+The clean-clone CI run on a loaded machine later passed the bench's 20-minute time-out at every corner (SD3 in the design review). Trials at typ, two or three at a time on an otherwise idle 8-core machine, each `signoff sim pattern` on a scratch copy:
+
+| Change | Smallest pulse | Run time |
+|---|---|---|
+| none (50 ps maximum step, default reltol 1e-4) | 190.5 mV | 6 min 55 s |
+| reltol 3e-4 | 186.7 mV | 5 min 3 s |
+| reltol 1e-3 | 175.6 mV | 3 min 39 s |
+| 100 ps maximum step | 190.6 mV | 6 min 24 s |
+| 200 ps maximum step | 190.5 mV | 6 min 13 s |
+
+A looser reltol lets gear's numerical damping eat the swing, so it is not taken. The 200 ps maximum step is kept. The points are spent where the tank rings (about 1750 a pulse at 2 to 3 ps), so the quench of the envelope half of the second phase is what will shorten the run further. Starting with en high and a short warm-up would save only about 3% more at the 200 ps step, and it would lose the first pulse after the sequencer's own warm-up, so the warm-up stays.
+
 ## Pin capacitance at the slow corner
 
 The pin-capacitance deck needs an operating point rather than a transient, and at slow the operating point landed on the mid-rail solution of the run loop (run at 0.52 V) even with a nodeset, because the direct solve failed and gmin stepping drops the nodeset.
