@@ -76,6 +76,23 @@ def lowest_while(t, nodes, gate, level):
     return float(min(bottoms))
 
 
+def levels_before(t, v, events, lead):
+    """Value of v at lead seconds before each event time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not len(events):
+        raise ValueError("no event times given")
+    if lead < 0:
+        raise ValueError(f"lead {lead:g} is negative")
+    times = np.asarray(events, dtype=float) - lead
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("a sample time falls outside the record")
+    values = np.interp(times, t, v)
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a sampled value is not finite")
+    return [float(x) for x in values]
+
+
 def crossing(t, v, level, rising=True, after=None, inclusive=False):
     """First time v crosses level in the given direction, by linear interpolation.
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pulsemeas.envelope import crossing, envelope, highest, latency, lowest_while, peak, t90
+from pulsemeas.envelope import crossing, envelope, highest, latency, levels_before, lowest_while, peak, t90
 from pulsemeas.figures import emit
 from pulsemeas.polarity import correlation_sign, first_lobe_sign, judge_pattern
 from pulsemeas.residual import residual_pct, residual_terms, ringdown_times
@@ -459,3 +459,30 @@ def test_emit_refuses_non_finite(value, capsys):
 def test_emit_refuses_bad_name():
     with pytest.raises(ValueError):
         emit("bw ghz", 1.0)
+
+
+# LEVELS BEFORE EVENTS
+
+def test_levels_before_reads_a_ramp_one_lead_early():
+    t = np.linspace(0, 100e-9, 10001)
+    rail = 1.1 - 1e6 * t  # falls 10 mV every 10 ns
+    values = levels_before(t, rail, [20e-9, 60e-9], 1e-9)
+    assert values == pytest.approx([1.1 - 0.019, 1.1 - 0.059], abs=1e-6)
+    later = levels_before(t, rail, [60e-9, 20e-9], 1e-9)
+    assert min(later) == pytest.approx(1.1 - 0.059, abs=1e-6)
+    assert max(later) == pytest.approx(1.1 - 0.019, abs=1e-6)
+
+
+@pytest.mark.parametrize("events, lead", [([], 1e-9), ([0.5e-9], 1e-9), ([200e-9], 1e-9), ([20e-9], -1e-9)])
+def test_levels_before_refuses_bad_requests(events, lead):
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        levels_before(t, np.ones_like(t), events, lead)
+
+
+def test_levels_before_refuses_a_garbled_record():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.ones_like(t)
+    v[19] = np.nan
+    with pytest.raises(ValueError):
+        levels_before(t, v, [20e-9], 1e-9)
