@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pulsemeas.envelope import crossing, envelope, highest  # noqa: E402
+from pulsemeas.bursts import sort_pulses  # noqa: E402
+from pulsemeas.envelope import crossing, envelope, highest, peak  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import operating_point_fell_back  # noqa: E402
 from pulsemeas.polarity import judge_pattern  # noqa: E402
@@ -206,7 +207,37 @@ def polsweep(folder, vdd):
     emit("ring_min_mv", 1e3 * result["ring_min"])
 
 
-MODES = {"pattern": pattern, "kick": kick, "wakeup": wakeup, "polsweep": polsweep, "opcheck": None}
+NOIREF_WINDOW = 3e-9
+PULSE_LEVEL = 0.015  # a tenth of the 150 mV pulse floor
+PULSE_GAP = 1e-9
+
+
+def noiref(folder, vdd):
+    wave = read_wrdata(Path(folder, "noiref.txt"), ["v(trig)", "v(pol)", "v(outp)", "v(outn)"])
+    t = wave["time"]
+    triggers, _ = triggers_and_bits(wave, vdd)
+    if len(triggers) != 2:
+        sys.exit(f"post: the record needs two triggers, one without iref and one after it returns, found {len(triggers)}")
+    second = triggers[1]
+
+    # Any burst outside the window after the second trigger is untriggered,
+    # whether it followed the first trigger or iref's return.
+    vout = wave["v(outp)"] - wave["v(outn)"]
+    try:
+        result = sort_pulses(t, vout, second, NOIREF_WINDOW, PULSE_LEVEL, PULSE_GAP)
+    except ValueError as error:
+        sys.exit(f"post: {error}")
+    if result["triggered"]:
+        vpk = max(burst["peak"] for burst in result["triggered"])
+    else:
+        vpk = peak(t, vout, second, second + NOIREF_WINDOW)
+    emit("untriggered", len(result["untriggered"]), "{:d}")
+    emit("triggered", len(result["triggered"]), "{:d}")
+    emit("vpk_mv", 1e3 * vpk)
+
+
+MODES = {"pattern": pattern, "kick": kick, "wakeup": wakeup, "polsweep": polsweep, "noiref": noiref,
+         "opcheck": None}
 
 
 def main():

@@ -1,6 +1,14 @@
-.subckt bias_gen iref en vb_tail vb_buf vb_dly vdd vss
+.subckt bias_gen iref en ready vb_tail vb_buf vb_dly vdd vss
 * REFERENCE
-xref iref iref vss vss sg13_lv_nmos w=0.25u l=0.3u ng=1  ; long l like the starving devices, 0.62 V at typ, so the short tail devices carry less at ff
+* Six l=0.3 devices in series, each of six 0.27 um fingers, carry iref at the gate
+* voltage of the single 0.25/0.3 diode they replace, so every line keeps its
+* density while the reference grows to 2.9 um2.
+xref1 iref iref ref1 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; the stack runs like one l=0.3 device at 40 uA/um, within 2 mV of the old diode at every corner
+xref2 ref1 iref ref2 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
+xref3 ref2 iref ref3 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
+xref4 ref3 iref ref4 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
+xref5 ref4 iref ref5 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
+xref6 ref5 iref vss vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
 
 * ENABLE INVERTER
 xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static node, minimum leakage
@@ -28,4 +36,50 @@ xdlyc vb_dly vss cap_cmim w=16u l=16u  ; 0.4 pF against about 110 um of starving
 xtailoff vb_tail enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; discharges 1.2 pF in about 10 ns
 xbufoff vb_buf enb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as tail pull
 xdlyoff vb_dly en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; lifts the starving gates to vdd
+
+* BIAS GOOD
+* A copy of the reference on vb_dly holds sense low against a weak pull-up. The
+* copy sits on the line rather than on iref because iref settles ahead of the
+* lines, and the starving devices on vb_dly are the ones that end run.
+xsensep sense enb vdd vdd sg13_lv_pmos w=0.15u l=40u  ; 0.08 to 0.13 uA, the detector's whole draw, off with en low, its own channel keeps sense slow
+xcopy1 sense vb_dly copy1 vss sg13_lv_nmos w=0.15u l=0.3u  ; sixteen in series, a 1:30 copy that outruns the pull-up above about 3 uA of iref
+xcopy2 copy1 vb_dly copy2 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy3 copy2 vb_dly copy3 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy4 copy3 vb_dly copy4 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy5 copy4 vb_dly copy5 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy6 copy5 vb_dly copy6 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy7 copy6 vb_dly copy7 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy8 copy7 vb_dly copy8 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy9 copy8 vb_dly copy9 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy10 copy9 vb_dly copy10 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy11 copy10 vb_dly copy11 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy12 copy11 vb_dly copy12 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy13 copy12 vb_dly copy13 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy14 copy13 vb_dly copy14 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy15 copy14 vb_dly copy15 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+xcopy16 copy15 vb_dly vss vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
+
+* SETTLING DELAY
+* A trip of the copy only shows that the lines have passed about 70 mV below their
+* settled level, so ready waits for the weak pull-up of settle before it rises.
+* settle falls as soon as sense passes the nmos threshold, which adds nothing to
+* the detection of a missing iref.
+xsettlep settlew sense vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum, keeps the long gate off sense
+xsettlew settle vss settlew vdd sg13_lv_pmos w=0.15u l=40u  ; lifts settle past the inverter trip in about 150 ns at slow, when the lines are within 10 mV
+xsettlen settle sense vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, outruns the pull-up once sense rises
+xsettlec settle vss cap_cmim w=3.5u l=3.5u  ; 19 fF, about 120 ns at slow and 90 ns at fast from the pull-up
+xsettlebn settleb settle vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, settle moves slowly
+xsettlebp settleb settle vdd vdd sg13_lv_pmos w=0.15u l=0.3u  ; long l trims the crowbar while settle crosses
+xsettledn settled settleb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; drives the nand input
+xsettledp settled settleb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; drives the nand input
+
+* READY
+* en sits at the top of the nand stack and drives the pmos alone, so ready follows
+* en within two gate delays and the run flip-flop still clears as en falls.
+xrdybn1 readyb en rdybs vss sg13_lv_nmos w=1u l=0.13u  ; fanout about 3 into the ready driver
+xrdybn2 rdybs settled vss vss sg13_lv_nmos w=1u l=0.13u  ; fanout about 3 into the ready driver
+xrdybp1 readyb en vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fanout about 3 into the ready driver
+xrdybp2 readyb settled vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fanout about 3 into the ready driver
+xrdyn ready readyb vss vss sg13_lv_nmos w=1u l=0.13u  ; drives about 6.4 um of en gates in env_gen and kick_drv
+xrdyp ready readyb vdd vdd sg13_lv_pmos w=2u l=0.13u  ; drives about 6.4 um of en gates in env_gen and kick_drv
 .ends bias_gen

@@ -1,8 +1,8 @@
 .subckt pulser trig pol en trim2 trim1 trim0 iref outp outn vdd vss
 
-xbias iref en vb_tail vb_buf vb_dly vdd vss bias_gen
-xenv trig en cs win d2 vb_tail vb_dly vdd vss env_gen
-xkick trig pol en d2 vb_dly kp kn vdd vss kick_drv
+xbias iref en ready vb_tail vb_buf vb_dly vdd vss bias_gen
+xenv trig ready cs win d2 vb_tail vb_dly vdd vss env_gen
+xkick trig pol ready d2 vb_dly kp kn vdd vss kick_drv
 xcore tp tn cs kp kn trim0 trim1 trim2 vss pulser_core
 xind tp tn vdd vss tank_ind
 xbuf tp tn win vb_buf outp outn vdd vss out_buf
