@@ -40,8 +40,11 @@ xdlyoff vb_dly en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; lifts the starving gate
 * BIAS GOOD
 * A copy of the reference on vb_dly holds sense low against a weak pull-up. The
 * copy sits on the line rather than on iref because iref settles ahead of the
-* lines, and the starving devices on vb_dly are the ones that end run.
-xsensep sense enb vdd vdd sg13_lv_pmos w=0.15u l=40u  ; 0.08 to 0.13 uA, the detector's whole draw, off with en low, its own channel keeps sense slow
+* lines, and the starving devices on vb_dly are the ones that end run. The en
+* switch sits between the pull-up and sense, and the pull-up's gate stays at vss,
+* so the long channel is never formed or emptied through sense at an en edge.
+xsenses sensew enb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum, cuts the pull-up with en low
+xsensep sense vss sensew vdd sg13_lv_pmos w=0.15u l=40u  ; 0.08 to 0.13 uA, the detector's whole draw, its own channel keeps sense slow
 xcopy1 sense vb_dly copy1 vss sg13_lv_nmos w=0.15u l=0.3u  ; sixteen in series, a 1:30 copy that outruns the pull-up above about 3 uA of iref
 xcopy2 copy1 vb_dly copy2 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
 xcopy3 copy2 vb_dly copy3 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
@@ -60,14 +63,14 @@ xcopy15 copy14 vb_dly copy15 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
 xcopy16 copy15 vb_dly vss vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
 
 * SETTLING DELAY
-* A trip of the copy only shows that the lines have passed about 70 mV below their
+* A trip of the copy only shows that the lines have passed about 130 mV below their
 * settled level, so ready waits for the weak pull-up of settle before it rises.
 * settle falls as soon as sense passes the nmos threshold, which adds nothing to
 * the detection of a missing iref.
 xsettlep settlew sense vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum, keeps the long gate off sense
-xsettlew settle vss settlew vdd sg13_lv_pmos w=0.15u l=40u  ; lifts settle past the inverter trip in about 150 ns at slow, when the lines are within 10 mV
+xsettlew settle vss settlew vdd sg13_lv_pmos w=0.15u l=40u  ; 0.08 to 0.13 uA into settle
 xsettlen settle sense vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, outruns the pull-up once sense rises
-xsettlec settle vss cap_cmim w=3.5u l=3.5u  ; 19 fF, about 120 ns at slow and 90 ns at fast from the pull-up
+xsettlec settle vss cap_cmim w=4.5u l=4.5u  ; 31 fF, about 190 ns at slow and 150 ns at fast from the pull-up
 xsettlebn settleb settle vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, settle moves slowly
 xsettlebp settleb settle vdd vdd sg13_lv_pmos w=0.15u l=0.3u  ; long l trims the crowbar while settle crosses
 xsettledn settled settleb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; drives the nand input
