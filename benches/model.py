@@ -43,7 +43,7 @@ vrefsup refsup 0 {{vdd}}
 iref_src refsup iref {{iref}}
 ven en 0 {{vdd}}
 vwin win 0 {{vdd}}
-xbias iref en vb_tail vb_buf vb_dly vdd 0 bias_gen
+xbias iref en ready vb_tail vb_buf vb_dly vdd 0 bias_gen
 xcore tp tn cs 0 0 trim0 trim1 trim2 0 pulser_core
 xbuf tp tn win vb_buf outp outn vdd 0 out_buf
 cwire_tp tp 0 10f
@@ -126,9 +126,9 @@ xdrv_en en en_src drv 0 sg13g2_buf_1
 vtrig trig_src 0 pulse(0 {{vdd}} 0.2n 50p 50p 2n 100n)
 vpol pol_src 0 {{vdd}}
 ven en_src 0 {{vdd}}
-xbias iref en vb_tail vb_buf vb_dly vdd 0 bias_gen
-xenv trig en cs win d2 vb_tail vb_dly vdd 0 env_gen
-xkick trig pol en d2 vb_dly kp kn vdd 0 kick_drv
+xbias iref en ready vb_tail vb_buf vb_dly vdd 0 bias_gen
+xenv trig ready cs win d2 vb_tail vb_dly vdd 0 env_gen
+xkick trig pol ready d2 vb_dly kp kn vdd 0 kick_drv
 xcore tp tn csc kp kn trim0 trim1 trim2 0 pulser_core
 xbuf tp tn win vb_buf outp outn vdd 0 out_buf
 cwire_tp tp 0 10f

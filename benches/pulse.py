@@ -42,7 +42,7 @@ vsup vdd 0 {{vdd}}
 vrefsup refsup 0 {{vdd}}
 iref_src refsup iref {{iref}}
 ven en 0 {{vdd}}
-xbias iref en vb_tail vb_buf vb_dly vdd 0 bias_gen
+xbias iref en ready vb_tail vb_buf vb_dly vdd 0 bias_gen
 xcore tp tn cs 0 0 trim0 trim1 trim2 0 pulser_core
 xind tp tn vdd 0 tank_ind
 xbuf tp tn 0 vb_buf outp outn vdd 0 out_buf

@@ -3,7 +3,7 @@
 * Six l=0.3 devices in series, each of six 0.27 um fingers, carry iref at the gate
 * voltage of the single 0.25/0.3 diode they replace, so every line keeps its
 * density while the reference grows to 2.9 um2.
-xref1 iref iref ref1 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; the stack runs like one l=0.3 device at 40 uA/um, within 2 mV of the old diode at every corner
+xref1 iref iref ref1 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; the stack runs like one l=0.3 device at 40 uA/um, within 2 mV of the old diode at every corner, 3 mV sigma
 xref2 ref1 iref ref2 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
 xref3 ref2 iref ref3 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
 xref4 ref3 iref ref4 vss sg13_lv_nmos w=1.62u l=0.3u ng=6  ; as xref1
@@ -40,9 +40,11 @@ xdlyoff vb_dly en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; lifts the starving gate
 * BIAS GOOD
 * A copy of the reference on vb_dly holds sense low against a weak pull-up. The
 * copy sits on the line rather than on iref because iref settles ahead of the
-* lines, and the starving devices on vb_dly are the ones that end run. The en
-* switch sits between the pull-up and sense, and the pull-up's gate stays at vss,
-* so the long channel is never formed or emptied through sense at an en edge.
+* lines, and the starving devices on vb_dly are the ones that end run.
+* The en switch sits at the supply end of the pull-up, whose gate stays at vss.
+* At the sense end it would empty the long channel into sense as en rises and
+* hold ready low for about 200 ns. Here the channel forms from sense instead,
+* which pulls sense briefly below vss, the good side.
 xsenses sensew enb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum, cuts the pull-up with en low
 xsensep sense vss sensew vdd sg13_lv_pmos w=0.15u l=40u  ; 0.08 to 0.13 uA, the detector's whole draw, its own channel keeps sense slow
 xcopy1 sense vb_dly copy1 vss sg13_lv_nmos w=0.15u l=0.3u  ; sixteen in series, a 1:30 copy that outruns the pull-up above about 3 uA of iref
