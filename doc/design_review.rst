@@ -151,3 +151,176 @@ The plan of the pulser was reviewed before design work, from the requirements an
      - The centre tap is fed through a 15 ohm rsil (25 ohm since the crossing runs), which damps the ring and lowers the common mode by about 40 mV while the tail draws. tank_ind takes vss for the resistor's substrate.
      - rows tank_voltage and tank_voltage_fast_cold.
      - covered now
+
+Second phase: swing held by design
+----------------------------------
+
+The signed-off design was reviewed from the CI run's own netlists, with short runs at shifted iref, shifted reference Vth, kit mismatch samples and a loaded machine (SD1 to SD7). The plan for the second phase was then reviewed by hand calculation (P2-1 to P2-5). The change that came out of it for the swing (a regulated centre-tap rail, the kick header on that rail, a reference of repeated units, a bias-good signal and a reworked output buffer) was reviewed once more before design work, by reading the circuits and plan, hand calculation and scratch runs of single kit devices at the corners (R1 to R12). P2-1 and P2-4 belong to the envelope half of the second phase, which is not built yet, and they stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - SD1
+     - Every bias line hung on one 0.25/0.3 um reference diode (0.075 um2, sigma Vth near 14 mV) carrying 10 uA. With its Vth 3 sigma low the output peak at ss, 1.08 V, -20 C was 132 mV, and six mismatch samples spread it over 182 to 227 mV.
+     - serious
+     - A reference of repeated unit devices of larger area in bias_gen, mirrored at the same densities (P2-2 sets the budget).
+     - rows swing_slow_mismatch and tank_fast_mismatch (ten samples each), the thirty-sample record (`make mismatch`).
+     - covered now
+   * - SD2
+     - The swing followed iref and vdd: 150.0 mV at ss, 1.08 V, -20 C with iref 8 uA, a tank node of 1.605 V at ff with iref 12 uA and 1.647 V at ss, 1.32 V, -20 C.
+     - serious
+     - iref 9 to 11 uA in the operating conditions and a reference of repeated units (SD1). The centre tap and the kick header on a regulated rail (P2-3) are not built yet.
+     - rows swing_slow_iref_low, tank_fast_iref_high and tank_slow_high_supply_iref_high, and `make crossings` with every process at both supply ends and iref 9 and 11 uA.
+     - rows covered now; the rail that would widen the window is on the pending list (centre_tap_rail)
+   * - SD3
+     - The clean-clone CI run on a busy machine ended SIGNOFF FAIL because the pattern bench, about 8 minutes a corner when idle, passed its 20-minute time-out.
+     - serious
+     - A 200 ps maximum step while the tank is quiet. Trials of looser tolerances lost up to 8% of the swing and were not taken (design notes, pattern bench).
+     - the pattern bench's time a corner and the CI wall time in the README.
+     - covered now
+   * - SD4
+     - At slow the output sinks ran in triode for the whole window (sink drain 0 to 0.115 V), and the pulse bench read 0.013 V at typ as well.
+     - moderate
+     - Follower gates coupled through MIM and biased at vdd, and the window switched in the sinks' common source (R1). A first cut met the headroom but lost follower gain (design notes, output buffer headroom), so it waits for the rail.
+     - the pulse bench prints sink_vmin_v at every corner and crossing.
+     - open, on the pending list (sink_headroom)
+   * - SD5
+     - With iref missing the first trigger latched run and win, and later triggers were lost.
+     - moderate
+     - A bias-good signal on vb_dly gates env_gen and kick_drv (P2-5, R8).
+     - the noiref bench, rows noiref_untriggered and noiref_triggered.
+     - covered now
+   * - SD6
+     - The envelope falls at the tank's own rate, so the spectrum stands 4.3 to 6.7 dB above the HRP channel 11 mask in its -18 dBr zone.
+     - moderate
+     - A quench that damps the tank as the steps are released (envelope half of the second phase).
+     - the mask, envelope-error and ring-down rows of the envelope half.
+     - open, on the pending list
+   * - SD7
+     - Trigger-to-pulse latency moves by about one carrier period when vdd steps from 1.2 to 1.08 V at typ.
+     - minor
+     - The latency and its supply and temperature coefficients are stated in the datasheet.
+     - the pulse bench prints latency_ns, and `make crossings` runs typ at both supply ends and both temperature ends.
+     - covered now
+   * - P2-1
+     - The plan judged the envelope against the 1, 3, 7, 15 staircase and sized the quench at 4 mS, which gives a 79 ps fall and a band far wider than the channel 11 mask allows.
+     - serious
+     - Envelope judged against a Gaussian of sigma near 0.33 ns, quench near 0.6 mS.
+     - rows of the envelope half.
+     - open, on the pending list
+   * - P2-2
+     - A 2 um2 reference at 10 uA gives 6.6 to 7.8% a sigma of mirrored current, not 2%, and a 2% reference would need about 0.6 mA.
+     - serious
+     - The mirror budgeted at 6 to 8% a sigma, with the window widened by the rail (P2-3).
+     - the mismatch rows and the thirty-sample record.
+     - covered now
+   * - P2-3
+     - With the common mode at vdd the window for the swing is a ratio of 1.215 at 1.32 V, against 1.222 for iref alone.
+     - serious
+     - The centre tap on a rail near 1.1 V that does not follow vdd, in dropout at 1.08 V (R2). A first cut was built and not taken (design notes, centre-tap rail).
+     - row tank_slow_high_supply_iref_high, and rows on the rail's phase margin and start-up with the rail.
+     - open, on the pending list (centre_tap_rail)
+   * - P2-4
+     - A PMOS quench with its gate at vss conducts in proportion to vdd - Vtp, so the fall would follow process and vdd again.
+     - serious
+     - Quench conductance from two kit resistors in series across the tank, with the switch at their midpoint.
+     - rows of the envelope half.
+     - open, on the pending list
+   * - P2-5
+     - With iref missing a trigger latched run, and when iref returned a pulse went out untriggered.
+     - serious
+     - Bias good gates arm and clears run.
+     - the noiref bench and its two rows.
+     - covered now
+
+The review of the change for the swing, made apart from its design and before design work (R1 to R12):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - The follower sources sit at 0.21 to 0.36 V with the gate at 1.0 V (forced 2.5 mA, single-device runs), so no resizing of switches and sinks leaves 0.2 V across the sinks at slow.
+     - serious
+     - Follower gates coupled through MIM and biased near vdd, the series switch removed.
+     - pulse bench sink_vmin_v, output peak at every corner.
+     - first cut not taken (sink_headroom)
+   * - R2
+     - A Vth-tracking reference scaled to 1.0 V at typ spreads the rail over 0.74 to 1.24 V (two-diode stack at 1 uA, single-device runs), which hands back the window at ss, 1.32 V, -20 C and starves the buffer and kick at ff, 85 C.
+     - serious
+     - A flat rail near 1.10 V inside 1.05 to 1.20 V, with designed dropout at 1.08 V.
+     - a rail bench printing vct at every corner and crossing.
+     - first cut flat within 3 mV over temperature, not taken (centre_tap_rail)
+   * - R3
+     - An output-pole-dominant loop with a high-gain amplifier is stable at idle and has about 6 degrees at the 40 uA burst load (hand estimate).
+     - serious
+     - Pass-gate pole above the crossover at full load, loop gain of about 3 to 6.
+     - loop bench at 0, 1 and 45 uA at every corner.
+     - first cut 44.2 degrees at fast, not taken
+   * - R4
+     - An NMOS pair with a PMOS mirror has about 40 mV across its input device at ss, 1.08 V, -20 C, and a mirror-load output only pulls the pass gate to about 0.6 V.
+     - serious
+     - Divided rail against a reference near 0.5 V, symmetric amplifier.
+     - rail bench at ss, 1.08 V, -20 C with 45 uA.
+     - taken in the first cut
+   * - R5
+     - A kick gate at the rail is about 24% weaker at 1.0 V than at 1.08 V (kick device runs), so the peak at ff, 1.08 V, -20 C falls further.
+     - serious
+     - A wider kick pair, or the 1.10 V dropout rail.
+     - kick bench over mismatch at slow, pulse bench at ff, 1.08 V, -20 C.
+     - seen in the first cut, kick left on vdd (kick_from_references)
+   * - R6
+     - The rail can charge to near vdd when en rises and only leakage pulls it back, so the first pulse can see the old tank node.
+     - moderate
+     - Current-limited start-up, defined pass gate while the bias settles.
+     - start-up row, wake-up tank node at 1.32 V.
+     - seen in the first cut (40 to 100 mV overshoot), not taken
+   * - R7
+     - A thin-oxide decoupling capacitor leaks 1.9 uA at ff, 85 C for 30 pF, which breaks the idle budget with the amplifier and reference.
+     - moderate
+     - Thick-oxide MOS capacitor with MIM above, an idle budget.
+     - energy bench idle_ua.
+     - taken in the first cut; its idle current still 1.49 uA at typ
+   * - R8
+     - A bias-good copy on the iref node recovers about 0.1 us ahead of the lines, so a trigger in that gap latches run on a starved line again.
+     - moderate
+     - Sense on vb_dly, pull-up gated by en, a slow sense node.
+     - noiref bench, iref restored 20 to 100 ns before a trigger.
+     - covered now
+   * - R9
+     - The rail moves between idle and a 50 Mpulse/s burst, so the first and last pulses of a burst differ.
+     - moderate
+     - None beyond the loop design.
+     - the pattern bench prints the rail before each trigger.
+     - with the rail
+   * - R10
+     - Every new branch adds off current unless en gates it.
+     - minor
+     - Gate every branch by en.
+     - offcur bench.
+     - covered now (526 nA at fast with the new bias_gen)
+   * - R11
+     - The bias-good logic adds gate load on en, and a loop break needs no product port.
+     - minor
+     - Re-run the pin rows.
+     - pins bench.
+     - covered now (en 7.8 fF at fast)
+   * - R12
+     - The rail's reference needs its own unit devices.
+     - minor
+     - As stated.
+     - thirty-sample record.
+     - with the rail

@@ -130,3 +130,54 @@ Fix: the deck holds run and the run flip-flop's slave at their idle levels throu
 The first cut of the model met the agreement row with no large-signal term: the tank resonance from L of an AC run of tank_ind and C(code) of an AC run of the loaded core at the 3-unit start-up tail lies 0.8 to 1.2% below the spectral centre of the whole-pulser transient at the same code (model bench at typ, slow and fast, extracted core). The model's trim choice can differ by one code from the pulse bench's, which fires pulses, because of that offset.
 
 Two points stay open. The envelope error against the ideal 1, 3, 7, 15 staircase is 31 to 39%, because the tank's 0.4 ns time constant smooths the 120 ps steps, which the architecture already budgets. With the PSP devices the integrated noise spectrum reads about 20% above ngspice's own total of the device contributions (319 against 266 uV at typ), while a plain RC agrees, and the bench keeps the larger figure. The polarity estimate is below 1e-4000 either way.
+
+## Reference and bias good
+
+The reference is a stack of six l=0.3 um devices, each of six 0.27 um fingers (2.9 um2 in all). The stack carries iref at the gate voltage of the single 0.25/0.3 um diode it replaces, so the line voltages moved by only +0.7, -1.8 and +0.3 mV at typ, slow and fast, and every mirrored device keeps its density. A single wide reference of the same area would run near 0.65 uA/um, drop the lines to about 0.39 V and starve the tail. With the area spread over the stack, the sigma of the line voltage fell from 12.5 mV to 3.1 mV, and the mirrored currents now spread by 2.7 to 4.8% a sigma against 7 to 13.7% before (30 kit mismatch samples a corner, scratch DC runs of bias_gen). On the kick bench at slow the smaller output peak spreads by 7 mV a sigma over ten samples, against 21 mV with the old diode.
+
+A copy of sixteen 0.15/0.3 um devices in series has its gate on vb_dly, the slowest line and the one whose starving devices end run. It holds the node sense low against a 0.15/40 um PMOS pull-up, which is switched off at its supply end while en is low. A second weak pull-up charges 31 fF before ready may rise, so the lines are within a few mV of their settled values when the first trigger can fire. ready (en and bias good) replaces en at env_gen and kick_drv, where it disarms the trigger and clears run.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| iref at which ready rises (DC, scratch runs) | 3.12 uA | 2.76 uA | 3.30 uA |
+| Detector draw at 10 uA (DC, scratch runs) | 144 nA | 103 nA | 196 nA |
+| ready falls after iref goes (scratch runs) | | 195 ns | 135 ns |
+| ready rises after iref returns (scratch runs) | | 362 ns | 214 ns |
+| First trigger that fires after iref returns (scratch runs) | 250 ns, 178 mV | 400 ns, 184 mV | 250 ns, 219 mV |
+
+Triggers 20, 50 and 100 ns after iref returned fired nothing and left run low at every corner (scratch runs of the noiref deck). A trigger about 100 ns after iref goes, before ready has fallen, fires a weak pulse (36 mV at slow) whose run ends normally.
+
+Design failures on the way:
+- The first pull-up had its gate on enb. Its long channel filled and emptied through sense at every en edge, so sense reached 2.0 V as en fell and the off current rose from 503 to 606 nA at fast. The gate is now at vss with a minimum switch at the supply end (526 nA).
+- The settling pull-up first had its 40 um gate on sense, which slowed detection to about 400 ns. A minimum PMOS switch on sense now feeds the long device.
+- With that switch between the long device and the settle node, the long channel's charge emptied into settle and the delay was lost. The switch sits at the supply end.
+- Without the delay, ready rose with the lines 40 to 60 mV low, and a trigger at that moment gave 160.7 mV at typ. The delay capacitor is 31 fF.
+- Moving the en switch of the sense pull-up to its sense end removed a -0.8 V dip on sense at each en rise, but it emptied the pull-up's channel into sense and held ready low for about 200 ns, so it was reverted. The dip is clamped by the copy's drain junction and pulls towards the idle state.
+
+The noiref bench does not reproduce the old design's latched run. With the old reference, vb_dly is still 0.49 V 380 ns after iref goes at slow, so run ends normally, and at fast the only failure is a 17.7 mV pulse at the first trigger (scratch run of the bench on the old bias_gen). The latch of the review needs vb_dly near vss, which the old reference reaches only after microseconds.
+
+## Centre-tap rail, first cut not taken
+
+A regulated rail for the tank's centre tap (the architecture, Second phase) was built and then left out of the pulser. It held about 1.10 to 1.16 V: an npn13G2 delta-Vbe core with its amplifier's tail from vb_tail and a source-follower start-up, a reference of 0.54 V flat within 3 mV from -20 to 85 C, a divider of two PMOS diodes, a symmetric amplifier into a PMOS diode that the 6 um pass mirrors about 400 to 1, and 39 pF of thick-oxide MOS capacitance with MIM above. Its figures (schematic rail, extracted core, signoff sim runs of that cut):
+
+| Figure | Aim | typ | slow | fast |
+|---|---|---|---|---|
+| Phase margin, worst of 0, 1 and 45 uA loads | at least 45 degrees | 61.2 | no crossover (dropout) | 44.2 |
+| Settling after en, from a discharged rail | at most 400 ns | 621 ns | 818 ns | 475 ns |
+| Load regulation, idle to 45 uA | 15 to 30 mV | 101 mV | | 101 mV |
+| Idle current of the whole pulser (energy bench) | at most 2 uA | 1.49 uA | | about 2.7 uA (estimate) |
+| Smaller output peak of the kick bench at iref 9 uA | at least 165 mV | | 121.5 mV | |
+
+It was not taken for these reasons:
+- The bias chain needs about 150 ns and the reference another 100 to 300 ns, and the amplifier comes alive only once the reference passes about 0.35 V, so the rail charges in one rush and overshoots by 40 to 100 mV, which only leakage removes.
+- With the rail in the netlist, the wake-up bench's operating point with en low at slow fell back to a transient one, so the signed-off wake-up rows could not be measured.
+- The kick gate never exceeds the rail, so the kick weakened (a ring of 100 mV against 121 mV on the kick bench at slow and iref 9 uA) and the output followed it. With the rail's last cut, together with the new reference and buffer, the kick bench at fast gave an output peak of 45 to 145 mV over ten samples, which was not traced in time.
+- The idle current grew about a hundredfold, which spends most of the idle row's margin.
+
+The tank's common mode therefore still follows vdd, and the window for the swing is the one the review measured (P2-3). The rail is on the pending list. A next cut needs a start-up that charges the rail through a current limit while the reference settles, a reference current well under 0.5 uA, and a kick level that does not fall with the rail at slow.
+
+## Output buffer headroom, first cut not taken
+
+A reworked out_buf reached 0.217 V across the sinks at slow and 0.502 V at fast (pulse bench, extracted core): follower gates coupled through 22 um MIM and biased at vdd through 11 kohm, 56 um followers, 2.0 mA sinks straight on the outputs, the window switched by a 160 um footer in their common source, and a 115 um gate on vb_buf that returns the sinks' channel charge. Without the last part the sinks' channel charge pulled vb_buf down 72 to 82 mV and the peak at slow fell to 128 mV.
+
+The follower gain fell from about 0.43 to 0.38, because the coupling passes 0.92 of the swing and the sinks carry 2.0 mA instead of 2.5 mA. On the kick bench at slow with iref 9 uA the smaller output peak fell from 152.3 to 134.2 mV with the new reference in place (signoff sim kick runs, extracted core), under the 150 mV of the swing rows, and at ff, 1.32 V and -20 C the pulse bench gave 157.3 mV. The sinks gain headroom only with a lower common mode from the rail, and the lost gain would need more tank load or more sink current, so the buffer stays as it was until the rail lands. The sink headroom (SD4) is on the pending list, and the pulse bench prints the lowest sink drain in the window (sink_vmin_v).
