@@ -28,11 +28,11 @@ These are the extremes over the typ, slow and fast corners, from the CI sign-off
                   delay line, tail steps 1, 2, 4, 8         │              │
                        ▲ vb_tail, vb_dly   │ win            ▼              ▼
  en ────────────► bias_gen ────────────────┼─ vb_buf ──► out_buf: NMOS followers, ──► outp, outn
- iref ──────────► mirror from iref,        └───────────► sinks switched by win         100 ohm
-                  gated by en, decoupled
+ iref ──────────► stacked reference,       └───────────► sinks switched by win         100 ohm
+                  mirrors gated by en, bias good: ready to env_gen and kick_drv
 ```
 
-The design holds no feedback amplifier and no self-biased block. Every bias line comes from the external iref through a mirror in bias_gen, and en low gates that mirror off. The only block that must start up by itself is the LC oscillator, and it does so in every pulse. The kick leaves a ring of at least 117 mV on the tank (kick bench, ten mismatch samples at slow), and the cross pair then grows it to its peak. The figure below shows that growth at each corner (pulse bench). The tank envelope rises at the kick, grows as the tail steps engage and decays after they are released, and the output reaches 90% of its peak envelope within 0.52 to 0.94 ns of the trigger. Both figures are from the CI sign-off run of commit 0d40003, extracted core.
+The design holds no feedback amplifier and no self-biased block. Every bias line comes from the external iref through a mirror in bias_gen, and en low gates that mirror off. The reference is a stack of six unit devices (2.9 um2), which holds the sigma of each mirrored current to 2.7 to 4.8% (30 kit mismatch samples a corner, schematic). A small copy of iref on vb_dly against a weak pull-up makes a bias-good signal, and ready (en and bias good) arms the trigger and the kick. With iref missing, or below about 3 uA, no trigger fires and nothing stays latched, and once iref returns the first trigger fires after the lines have settled (about 250 ns at typ and fast, 400 ns at slow). These figures are from runs of bias_gen and of the noiref deck outside the sign-off, schematic with the extracted core (design notes, reference and bias good). The only block that must start up by itself is the LC oscillator, and it does so in every pulse. The kick leaves a ring of at least 117 mV on the tank (kick bench, ten mismatch samples at slow), and the cross pair then grows it to its peak. The figure below shows that growth at each corner (pulse bench). The tank envelope rises at the kick, grows as the tail steps engage and decays after they are released, and the output reaches 90% of its peak envelope within 0.52 to 0.94 ns of the trigger. Both figures are from the CI sign-off run of commit 0d40003, extracted core.
 
 ![tank start-up](startup_corners.png)
 
@@ -44,7 +44,7 @@ The design holds no feedback amplifier and no self-biased block. Every bias line
 | pol | input | polarity, set up 0.3 ns before and held 0.3 ns after the trig rising edge | 6.0 / 5.8 / 6.2 fF |
 | en | input | high biases the circuit, first trigger at least 0.5 us after en rises, held low while vdd ramps | 12.4 / 11.6 / 13.0 fF |
 | trim2..trim0 | input | static trim code, code 0 is the highest frequency | |
-| iref | input | 10 uA reference current, sunk into the pin and returned to vss | |
+| iref | input | 10 uA reference current (9 to 11 uA), sunk into the pin and returned to vss | |
 | outp, outn | output | differential pulse into a 100 ohm antenna | |
 | vdd, vss | supply | 1.08 to 1.32 V | |
 
@@ -58,7 +58,7 @@ With pol high the first lobe of v(tp) - v(tn) larger than 5% of the tank peak is
 |---|---|
 | Supply vdd | 1.08 to 1.32 V |
 | Temperature | -20 to 85 C |
-| Reference current iref | 10 uA, from its own supply |
+| Reference current iref | 10 uA nominal, 9 to 11 uA, from its own supply |
 | Load | 100 ohm between outp and outn, 50 fF from each to ground |
 | Input edges | 50 ps, through a kit buffer cell |
 | Trim code | chosen once per process corner at 1.2 V and 27 C, then held across supply and temperature |
