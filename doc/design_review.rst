@@ -184,7 +184,7 @@ The signed-off design was reviewed from the CI run's own netlists, with short ru
      - serious
      - A 200 ps maximum step while the tank is quiet. Trials of looser tolerances lost up to 8% of the swing and were not taken (design notes, pattern bench).
      - the pattern bench's time a corner and the CI wall time in the README.
-     - covered now
+     - partly: 6.2 min at typ on a nearly idle machine, 7.3 min at slow and fast at a load near 5, against a third of the 20-minute time-out (6.7 min), so it stays on the pending list (pattern_bench_time)
    * - SD4
      - At slow the output sinks ran in triode for the whole window (sink drain 0 to 0.115 V), and the pulse bench read 0.013 V at typ as well.
      - moderate
