@@ -38,19 +38,21 @@ cap = "wcs"
 hbt = "wcs"
 """
 
+# Every crossing names its supply, temperature and iref, so that the rows that
+# shift one of them collapse to a single run.
 CROSSINGS = [
-    ("slow_hot", "ss, worst-case passives, 1.08 V, 85 C", ["--corner", "slow", "--at", "temp=85", "--at", "vdd=1.08"]),
-    ("fast_cold", "ff, best-case passives, 1.32 V, -20 C", ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.32"]),
-    ("fast_low_hot", "ff, best-case passives, 1.08 V, 85 C", ["--corner", "fast", "--at", "temp=85", "--at", "vdd=1.08"]),
-    ("slow_bcs", "ss, best-case passives, 1.08 V, -20 C", ["--corner", "slow_bcs", "--at", "temp=-20", "--at", "vdd=1.08"]),
-    ("fast_wcs", "ff, worst-case passives, 1.32 V, 85 C", ["--corner", "fast_wcs", "--at", "temp=85", "--at", "vdd=1.32"]),
+    ("slow_hot", "ss, worst-case passives, 1.08 V, 85 C", ["--corner", "slow", "--at", "temp=85", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
+    ("fast_cold", "ff, best-case passives, 1.32 V, -20 C", ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.32", "--at", "iref=1e-5"]),
+    ("fast_low_hot", "ff, best-case passives, 1.08 V, 85 C", ["--corner", "fast", "--at", "temp=85", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
+    ("slow_bcs", "ss, best-case passives, 1.08 V, -20 C", ["--corner", "slow_bcs", "--at", "temp=-20", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
+    ("fast_wcs", "ff, worst-case passives, 1.32 V, 85 C", ["--corner", "fast_wcs", "--at", "temp=85", "--at", "vdd=1.32", "--at", "iref=1e-5"]),
     # Beyond the specification's list: each process at both ends of the supply range.
-    ("slow_high_cold", "ss, worst-case passives, 1.32 V, -20 C", ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.32"]),
-    ("fast_low_cold", "ff, best-case passives, 1.08 V, -20 C", ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.08"]),
-    ("typ_low", "tt, 1.08 V, 27 C", ["--corner", "typ", "--at", "vdd=1.08"]),
-    ("typ_high", "tt, 1.32 V, 27 C", ["--corner", "typ", "--at", "vdd=1.32"]),
-    ("typ_cold", "tt, 1.2 V, -20 C", ["--corner", "typ", "--at", "temp=-20"]),
-    ("typ_hot", "tt, 1.2 V, 85 C", ["--corner", "typ", "--at", "temp=85"]),
+    ("slow_high_cold", "ss, worst-case passives, 1.32 V, -20 C", ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.32", "--at", "iref=1e-5"]),
+    ("fast_low_cold", "ff, best-case passives, 1.08 V, -20 C", ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
+    ("typ_low", "tt, 1.08 V, 27 C", ["--corner", "typ", "--at", "temp=27", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
+    ("typ_high", "tt, 1.32 V, 27 C", ["--corner", "typ", "--at", "temp=27", "--at", "vdd=1.32", "--at", "iref=1e-5"]),
+    ("typ_cold", "tt, 1.2 V, -20 C", ["--corner", "typ", "--at", "temp=-20", "--at", "vdd=1.2", "--at", "iref=1e-5"]),
+    ("typ_hot", "tt, 1.2 V, 85 C", ["--corner", "typ", "--at", "temp=85", "--at", "vdd=1.2", "--at", "iref=1e-5"]),
     # The bench reference at the ends of its operating range, 9 and 11 uA.
     ("slow_iref_low", "ss, worst-case passives, 1.08 V, -20 C, iref 9 uA",
      ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.08", "--at", "iref=9e-6"]),

@@ -12,7 +12,8 @@ This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio s
               starved delay line,          └────────tp──────────tn────────┘
               1-2-4-8 tail steps)                   │            │
  en ──► bias_gen ── vb_tail, vb_buf, vb_dly ──► out_buf (followers, switched sinks) ──► outp, outn ──[100 ohm]
- iref ─┘                       win (from env_gen) ──┘
+ iref ─┘  (stacked reference,  win (from env_gen) ──┘
+           bias good: ready arms env_gen and kick_drv)
 ```
 
 ## Results
@@ -85,7 +86,7 @@ The CI run of commit 0d40003 took 897 s of wall time on 8 cores, against an aim 
 | tank_ind | circuits/tank_ind.spice | lumped 2.0 nH differential inductor, 10 ohm loss, centre tap fed through a 25 ohm rsil |
 | env_gen | circuits/env_gen.spice | run flip-flop, starved delay line, step decoder, tail steps, buffer window |
 | kick_drv | circuits/kick_drv.spice | polarity latch closed by trig, filtered side select, one-shot from tap d2 |
-| bias_gen | circuits/bias_gen.spice | reference diode on iref, gated and decoupled bias lines |
+| bias_gen | circuits/bias_gen.spice | stacked reference on iref (2.9 um2), gated and decoupled bias lines, bias-good detector on vb_dly that makes ready |
 | out_buf | circuits/out_buf.spice | NMOS followers with windowed mirror sinks |
 | pulser | circuits/pulser.spice | top level, wiring and the estimated loads of the routes outside the core |
 | pulse_seq | rtl/pulse_seq.sv | sequencer: en, warm-up, trig at a selectable rate, pol from PRBS-7 or a handshake |
@@ -98,7 +99,7 @@ The CI run of commit 0d40003 took 897 s of wall time on 8 cores, against an aim 
 | pol | input | polarity, set up 0.3 ns before and held 0.3 ns after the trig rising edge |
 | en | input | high biases the circuit, first trigger at least 0.5 us after en rises, held low while vdd ramps |
 | trim2..trim0 | input | static trim code, code 0 is the highest frequency |
-| iref | input | 10 uA reference current, sunk into the pin |
+| iref | input | 10 uA reference current (9 to 11 uA), sunk into the pin |
 | outp, outn | output | differential pulse into a 100 ohm antenna |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
@@ -108,11 +109,12 @@ Devices are sized from gm/ID tables that `make gmid` generates into build/gmid/ 
 
 | Bench | Kind | Figures |
 |---|---|---|
-| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns, tank_vmax_v |
+| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns, tank_vmax_v, latency_ns (trigger to 50% of the output envelope), sink_vmin_v (lowest sink drain while the window is open) |
 | energy | deck, benches/energy.sp | energy_pj, idle_ua, settled_ua |
 | offcur | deck, benches/offcur.sp | i_off_na, spurious_mv |
 | pattern | deck and post script, pulse_seq in Icarus through d_cosim (rtl build from `make rtl`) | pulses, polarity_errors, pulses_good, vpk_min_mv, residual_pct, ringdown_ns |
-| kick | deck and post script, ten mismatch samples at typ and at slow | polarity_errors, kick_mv |
+| kick | deck and post script, ten mismatch samples at typ, slow and fast, and iref 9 and 11 uA | polarity_errors, kick_mv, vpk_min_mv, tank_vmax_v |
+| noiref | deck and post script, iref removed, a trigger, iref restored, a trigger after the 0.5 us wake-up | untriggered, triggered, vpk_mv |
 | wakeup | deck and post script, first pulse 0.5 us after en rises from the off state | vpk_mv, polarity_errors, wait_ns, vb_tail_error_mv, vb_buf_error_mv, vb_dly_error_mv |
 | polsweep | deck and post script, pol edge swept across the capture point at slow | kick_faults, window_errors, kick_gate_min_mv, kick_gate_other_max_mv, out_min_mv, ring_min_mv |
 | pins | deck, benches/pins.sp, AC at the idle operating point | cin_trig_ff, cin_pol_ff, cin_en_ff |
