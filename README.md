@@ -18,43 +18,52 @@ This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio s
 
 ## Results
 
-The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The figures come from the CI run (`.ci/run`) of commit 0d40003 on 2026-12-22 in a clean clone, which ended SIGNOFF PASS for both configurations (pulser and its drawn core) with 174 tests passed and every planted fault caught. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` at commit 477cff6, whose circuits are those of 0d40003), and the margin column the distance from the limit at the worst corner or crossing.
+The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The figures come from a full `signoff run signoff/pulser.toml` of commit 277bdae on 2026-12-22 on an 8-core machine, which ended SIGNOFF PASS with all 41 rows met and every planted fault caught. Later commits change documents, the pending list and the crossing script only. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` at commit 87c730e, whose circuits are those of 277bdae), and the margin column the distance from the limit at the worst corner, crossing or mismatch sample.
 
 | Row | Limit | typ | slow | fast | Worst crossing | Margin |
 |---|---|---|---|---|---|---|
 | Trim code chosen | not 0 or 7 | 3 | 2 | 4 | 1 to 5 | one code each side |
-| Centre frequency after trim (extracted) | 7.6 to 8.4 GHz | 7.946 | 7.921 | 8.032 | 7.924 to 8.027 | 0.32 GHz |
-| -10 dB band (extracted) | within 6 to 10 GHz | 7.07 to 8.82 | 7.13 to 8.71 | 7.12 to 8.95 | 7.08 to 8.94 | 1.05 GHz |
-| -10 dB bandwidth (extracted) | at least 0.5 GHz | 1.76 | 1.58 | 1.83 | 1.57 | 1.07 GHz |
-| Differential peak output (extracted) | at least 150 mV at slow | 195.7 | 203.1 | 221.6 | 163.5 | 35% at slow, 9% at the worst crossing |
-| Trigger to 90% of peak envelope (extracted) | at most 1.0 ns | 0.644 | 0.936 | 0.523 | 0.961 | 3.9% |
-| Highest tank node (extracted, project row) | at most 1.6 V | 1.423 | 1.339 | 1.566 | 1.555 | 34 mV |
-| Energy a pulse | at most 30 pJ at typ | 14.85 | | | | 50% |
-| Off current, en low | at most 1000 nA at fast | | | 503 | | 50% |
+| Centre frequency after trim (extracted) | 7.6 to 8.4 GHz | 7.946 | 7.920 | 8.032 | 7.923 to 8.027 | 0.32 GHz |
+| -10 dB band (extracted) | within 6 to 10 GHz | 7.07 to 8.83 | 7.13 to 8.71 | 7.12 to 8.95 | 7.08 to 8.95 | 1.05 GHz |
+| -10 dB bandwidth (extracted) | at least 0.5 GHz | 1.76 | 1.57 | 1.83 | 1.57 | 1.07 GHz |
+| Differential peak output (extracted) | at least 150 mV at slow | 196.8 | 200.0 | 222.0 | 163.9 | 33% at slow, 9% at the worst crossing |
+| Trigger to 90% of peak envelope (extracted) | at most 1.0 ns | 0.644 | 0.936 | 0.523 | 0.962 | 3.8% |
+| Trigger to 50% of the output envelope (extracted) | | 0.558 | 0.825 | 0.438 | 0.865 | |
+| Highest tank node (extracted, project row) | at most 1.6 V | 1.424 | 1.335 | 1.566 | 1.556 | 34 mV |
+| Energy a pulse | at most 30 pJ at typ | 14.89 | | | | 50% |
+| Off current, en low | at most 1000 nA at fast | | | 526 | | 47% |
 | Polarity errors, 32-pulse pattern from pulse_seq | 0 | 0 | 0 | 0 | | |
 | Good pulses of that pattern | 32 | 32 | 32 | 32 | | |
-| Smallest pulse of that pattern | | 190.5 mV | 179.9 mV | 225.5 mV | | |
-| Tank residual before each trigger | at most 10% | 2e-6 % | 7e-7 % | 4e-6 % | | |
-| Polarity errors, 10 mismatch samples | 0 | 0 | 0 | | 0 (no mismatch) | |
-| Kick ring one period after the kick | | 198 to 244 mV | 117 to 161 mV | | 109 mV | |
-| Model against transistors, trimmed fc (model) | at most 3% | 0.84 | 1.13 | 0.83 | | 1.9 points |
-| Average power at 1 Mpulse/s (model, stretch) | at most 40 uW | 26.9 | 22.6 | 34.7 | | 13% |
+| Smallest pulse of that pattern | | 191.9 mV | 178.4 mV | 225.9 mV | | |
+| Tank residual before each trigger | at most 10% | 2e-6 % | 6e-7 % | 4e-6 % | | |
+| Polarity errors, 10 mismatch samples (project rows) | 0 | 0 | 0 | | 0 (no mismatch) | |
+| Smaller peak of a kicked pair, 10 mismatch samples at slow (extracted, project row) | at least 150 mV | | 163.3 to 184.9 | | | 8.9% |
+| Highest tank node of a kicked pair, 10 mismatch samples at fast (extracted, project row) | at most 1.6 V | | | 1.544 to 1.578 | | 22 mV |
+| Smaller peak of a kicked pair at slow, iref 9 uA (extracted, project row) | at least 150 mV | | 152.3 | | | 1.5% |
+| Highest tank node of a kicked pair, iref 11 uA (extracted, project rows) | at most 1.6 V | | 1.574 at 1.32 V | 1.582 | | 18 mV |
+| Pulses with iref removed and restored, untriggered / triggered (project rows) | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | | |
+| Model against transistors, trimmed fc (model) | at most 3% | 0.84 | 1.12 | 0.83 | | 1.9 points |
+| Average power at 1 Mpulse/s (model, stretch) | at most 40 uW | 27.1 | 22.7 | 34.9 | | 13% |
 | Sequencer bench failures, unknowns after reset | 0 | 0, 0 | | | | |
 | Sequencer route violations, setup and hold slack slow / fast (5% derate) | 0, at least 0 ns | 0; 2.79 / 3.51 ns; 0.099 / 0.153 ns | | | | 99 ps of hold |
-| First pulse 0.5 us after en (project row) | at least 150 mV at slow | | 183.8 | | | 23% |
+| First pulse 0.5 us after en (project row) | at least 150 mV at slow | | 182.2 | | | 21% |
 | Kick gates not exactly one over a pol sweep (project row) | 0 at slow | | 0 | | | |
-| Silent kick gate over that sweep (project row) | at most 180 mV at slow | | 24.6 | | | |
-| Idle current, en high (project row) | at most 2 uA | 0.012 uA | | | | |
+| Silent kick gate over that sweep (project row) | at most 180 mV at slow | | 24.5 | | | |
+| Idle current, en high (project row) | at most 2 uA | 0.155 uA | | | | 92% |
 | Output after en returns (project row) | at most 15 mV | | | 0.0003 mV | | |
-| Input capacitance of trig, pol, en (project rows) | at most 20 fF | 11.6, 6.0, 12.4 | 11.4, 5.8, 11.6 | 11.8, 6.2, 13.0 | | |
+| Input capacitance of trig, pol, en (project rows) | at most 20 fF | 11.6, 6.0, 7.2 | 11.4, 5.8, 6.5 | 11.8, 6.2, 7.8 | | |
 
-The tank-node row holds the sg13_lv model cards' 1.6 V safe-operating limits, which sign-off does not check. It runs at every corner and at ff, 1.32 V and -20 C (1.537 V), and t90 has a row of its own at ss, 1.08 V and 85 C (0.961 ns). Of the two crossings beyond the specification's list, each process at the other end of the supply range, ss at 1.32 V and -20 C now holds (tank node 1.592 V with the 25 ohm centre-tap feed), and ff at 1.08 V and -20 C still misses: its output peak is 141.6 mV. It is on the pending list, and doc/design_notes.md traces it to the kick drive, whose strength follows vdd, with four attempts that did not move it.
+The reference is now a stack of unit devices, so the mirrored currents spread by 2.7 to 4.8% a sigma instead of 7 to 13.7%, and the smaller kicked peak at slow spreads by about 7 mV a sigma over ten samples instead of 21 mV. The thirty-sample record (`make mismatch`, doc/mismatch.md) gives a mean - 3 sigma of 146.2 mV for the slow peak (aim at least 150 mV) and a mean + 3 sigma of 1.601 V for the fast tank node (aim at most 1.6 V), so neither aim is met. With iref missing no trigger fires and nothing stays latched, and the first trigger after iref returns fires once the lines have settled.
+
+The rows hold, but the swing does not yet have the room that the architecture's second phase asks for (at least 165 mV at slow and at most 1.56 V on a tank node at every sample and iref row). The shortfall, from the runs above: the smaller kicked peak at slow is 163.3 mV in the worst of ten samples and 152.3 mV at iref 9 uA, and the tank node of a kicked pair reaches 1.578 V over ten samples at fast, 1.582 V at fast with iref 11 uA and 1.574 V at ss, 1.32 V, -20 C with iref 11 uA. Beyond the specification's crossing list, the output peak is 144.5 mV at ff, 1.08 V, -20 C and 125.5 mV there with iref 9 uA, and the tank node reaches 1.614 V at ss, 1.32 V, -20 C with iref 11 uA (doc/crossings.md). All three are on the pending list. The tank's common mode still follows vdd. A centre-tap rail and a buffer for the lower common mode were built as first cuts and left out, and both are on the pending list with their figures (doc/design_notes.md, centre-tap rail and output buffer headroom).
+
+The tank-node row holds the sg13_lv model cards' 1.6 V safe-operating limits, which sign-off does not check.
 
 The pattern rows run the pulser from the sequencer itself. pulse_seq runs in Icarus inside ngspice (d_cosim), its en, trig and pol reach the pins through 50 ps bridges and kit buffer cells, and the run starts with en low, waits the 100-cycle warm-up and fires 32 pulses at 50 Mpulse/s with PRBS-7 polarity.
 
 The model (model/pulser_model.py) takes its parameters from block simulations at each corner and is compared with a whole-pulser pulse at its own trim code. Its stretch figures are in the datasheet, and `make model-sweep` records its sweep over pulse rate and temperature in doc/model_sweep.md. The datasheet is doc/datasheet.md.
 
-The pulse at each corner (waveform and energy spectrum, from the same CI run):
+The pulse at each corner (waveform and energy spectrum, from the sign-off run of commit 277bdae):
 
 ![pulse at each corner](doc/pulse_corners.png)
 
@@ -72,11 +81,20 @@ The tests (measurement code, bench helpers, the model's equations, gm/ID tables)
 
     make test
 
-Both commands first build a Python virtual environment under build/venv from requirements.txt (numpy, scipy, matplotlib, pytest and gdstk), and `make pulse` also draws the core. The project further needs `ngspice` (45, with its Icarus bridge ivlng), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/pulser.toml` runs every bench at the typical, slow and fast corners, at the two crossings that have rows, and with mismatch, runs the sequencer's bench and flow, plants the faults, and holds each figure to the specification. It needs `make layout` and `make rtl` first (`make signoff` does all three). `signoff run signoff/pulser_core.toml` checks the drawn core (DRC, LVS, extraction and its own rows). The last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is listed in signoff/pending, which CI prints. CI (`.ci/run`) runs `make test`, `make layout` and `make rtl`, prints the pending list and runs `signoff run` on each configuration in signoff/.
+Both commands first build a Python virtual environment under build/venv from requirements.txt (numpy, scipy, matplotlib, pytest and gdstk), and `make pulse` also draws the core. The project further needs `ngspice` (45, with its Icarus bridge ivlng), the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, and `signoff`, the sign-off tool installed on the design machines. `signoff run signoff/pulser.toml` runs every bench at the typical, slow and fast corners, at the crossings and iref values that have rows, and with mismatch, runs the sequencer's bench and flow, plants the faults, and holds each figure to the specification. It needs `make layout` and `make rtl` first (`make signoff` does all three). `signoff run signoff/pulser_core.toml` checks the drawn core (DRC, LVS, extraction and its own rows). The last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN would mean that everything that failed is listed in signoff/pending, which CI prints. CI (`.ci/run`) runs `make test`, `make layout` and `make rtl`, prints the pending list and runs `signoff run` on each configuration in signoff/.
 
 Outside CI, `make crossings` runs the pulse and kick benches at the crossings and rewrites doc/crossings.md, `make model-sweep` runs the model bench at three temperatures a corner and rewrites doc/model_sweep.md, and `make plots` redraws the datasheet figures and its electrical table from the last full sign-off run.
 
-The CI run of commit 0d40003 took 897 s of wall time on 8 cores, against an aim of 30 minutes. The pattern bench took about 8 minutes a corner on one thread, and the flow 82 s.
+The full sign-off run of the pulser configuration took 1074 s of wall time on 8 cores (commit 277bdae), so CI with its tests, layout and the core's configuration takes about 20 minutes, against an aim of 30. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
+
+| Bench | Sign-off run, cores busy | Nearly idle |
+|---|---|---|
+| pattern, a corner | 7.8 to 7.9 min | 6.2 min at typ, 7.3 min at slow and fast (load near 5) |
+| polsweep at slow | 6.2 min | |
+| pulse, a corner and crossing | 2.5 to 2.7 min | 2.1 min at typ |
+| model, a corner | 2.2 to 2.3 min | |
+
+The pattern bench's time-out is 20 minutes. It stays within a third of that only at typ on a nearly idle machine, and the bench is on the pending list for it.
 
 ## Blocks
 
