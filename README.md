@@ -85,7 +85,7 @@ Both commands first build a Python virtual environment under build/venv from req
 
 Outside CI, `make crossings` runs the pulse and kick benches at the crossings and rewrites doc/crossings.md, `make model-sweep` runs the model bench at three temperatures a corner and rewrites doc/model_sweep.md, and `make plots` redraws the datasheet figures and its electrical table from the last full sign-off run.
 
-The full sign-off run of the pulser configuration took 1074 s of wall time on 8 cores (commit 277bdae), so CI with its tests, layout and the core's configuration takes about 20 minutes, against an aim of 30. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
+The full sign-off run of the pulser configuration took 1074 s of wall time on 8 cores (commit 277bdae). CI (`.ci/run`) in a clean clone of commit 9f37c1d with an empty HOME took 1098 s and ended SIGNOFF PASS for both configurations, against an aim of 30 minutes. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
 
 | Bench | Sign-off run, cores busy | Nearly idle |
 |---|---|---|
