@@ -8,10 +8,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pulsemeas import bench  # noqa: E402
 from pulsemeas.bench import TRIM_FROM_CODE, header, one_pulse_deck  # noqa: E402
-from pulsemeas.envelope import crossing, highest, latency, lowest_while, peak, t90  # noqa: E402
+from pulsemeas.envelope import crossing, highest, latency, lowest_during_pulse, peak, t90  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import write_spiceinit  # noqa: E402
 from pulsemeas.spectrum import band_edges  # noqa: E402
+from pulsemeas.steps import top_step  # noqa: E402
 from pulsemeas.waveform import read_wrdata  # noqa: E402
 
 TARGET_HZ = 8.0e9
@@ -21,6 +22,13 @@ CODES = range(8)
 START_UNITS = 3
 UNIT_A = 160e-6
 RECORD = 10e-9
+SINK_SHARE = 0.1
+
+# TAIL PROBES
+STEPS = (1, 2, 4, 8)
+STEP_CURRENT = "@n.xdut.xenv.xs{}m.nsg13_lv_nmos[ids]"
+TAIL_SUM = "let itail = " + " + ".join(STEP_CURRENT.format(n) for n in STEPS)
+UNIT_DRAINS = [f"v(xdut.xenv.s{n}m)" for n in STEPS]
 
 
 def environment():
@@ -88,20 +96,28 @@ def estimate(env, folder):
 
 def fire(env, folder, code, vdd, temp, name):
     wave = Path(folder, name + ".txt")
-    columns = ["v(trig)", "v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.win)",
-               "v(xdut.xbuf.sp)", "v(xdut.xbuf.sn)"]
-    deck = one_pulse_deck(env, code, vdd, temp, RECORD + 0.6e-9, wave.name, columns, columns + ["v(vdd)"])
+    nodes = ["v(trig)", "v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.win)",
+             "v(xdut.xbuf.sp)", "v(xdut.xbuf.sn)"] + UNIT_DRAINS
+    currents = [STEP_CURRENT.format(n) for n in STEPS]
+    columns = nodes + [STEP_CURRENT.format(8), "itail"]
+    deck = one_pulse_deck(env, code, vdd, temp, RECORD + 0.6e-9, wave.name, columns, nodes + currents + ["v(vdd)"],
+                          lets=TAIL_SUM)
     text = run(folder, name, deck)
     check_conditions(text, name, vdd, temp)
     data = read_wrdata(wave)
     t = data["time"]
     vout = data["v(outp)"] - data["v(outn)"]
+    vtank = data["v(xdut.tp)"] - data["v(xdut.tn)"]
     t_trig = crossing(t, data["v(trig)"], vdd / 2, rising=True)
     band = band_edges(t, vout, t_trig, record=RECORD)
     tank_top = highest(t, [data["v(xdut.tp)"], data["v(xdut.tn)"]])
-    sink_bottom = lowest_while(t, [data["v(xdut.xbuf.sp)"], data["v(xdut.xbuf.sn)"]], data["v(xdut.win)"], vdd / 2)
-    return {"band": band, "vpk": peak(t, vout, t_trig, t_trig + RECORD), "t90": t90(t, vout, t_trig),
-            "latency": latency(t, vout, t_trig), "tank_top": tank_top, "sink_bottom": sink_bottom}
+    sink_bottom = lowest_during_pulse(t, [data["v(xdut.xbuf.sp)"], data["v(xdut.xbuf.sn)"]], vout, SINK_SHARE,
+                                      data["v(xdut.win)"], vdd / 2)
+    step = top_step(t, data[STEP_CURRENT.format(8)], data["itail"], vtank, [data[name] for name in UNIT_DRAINS])
+    vpk = peak(t, vout, t_trig, t_trig + RECORD)
+    return {"band": band, "vpk": vpk, "t90": t90(t, vout, t_trig), "latency": latency(t, vout, t_trig),
+            "tank_top": tank_top, "sink_bottom": sink_bottom, "step": step,
+            "gain": vpk / peak(t, vtank, t_trig, t_trig + RECORD)}
 
 
 def search(env, folder, resonance):
@@ -139,6 +155,13 @@ def main():
     emit("tank_vmax_v", result["tank_top"])
     emit("latency_ns", 1e9 * result["latency"])
     emit("sink_vmin_v", result["sink_bottom"])
+    emit("follower_gain", result["gain"])
+    step = result["step"]
+    emit("unit_ua", 1e6 * step["unit_current"])
+    emit("t8_ps", 1e12 * step["length"])
+    emit("q8_fc", 1e15 * step["charge"])
+    emit("level_s8_mv", 1e3 * step["level"])
+    emit("unit_drain_min_v", step["drain_min"])
 
 
 if __name__ == "__main__":

@@ -76,6 +76,29 @@ def lowest_while(t, nodes, gate, level):
     return float(min(bottoms))
 
 
+def lowest_during_pulse(t, nodes, v, share=0.1, gate=None, level=None):
+    """Lowest value of the node voltages while the envelope of v is above share of its peak.
+
+    With a gate, the samples must also have the gate above level, so a window
+    that closes inside the pulse cuts the reading off where it closes.
+    """
+    if not nodes:
+        raise ValueError("no node voltages given")
+    if not 0 < share < 1:
+        raise ValueError(f"share {share:g} is not between 0 and 1")
+    t = np.asarray(t, dtype=float)
+    tu, env = envelope(t, v)
+    keep = np.interp(t, tu, env) > share * np.max(env)
+    if gate is not None:
+        keep &= np.asarray(gate, dtype=float) > level
+    if not np.any(keep):
+        raise ValueError("no sample lies inside the pulse")
+    bottoms = [np.min(np.asarray(node, dtype=float)[keep]) for node in nodes]
+    if not all(np.isfinite(bottoms)):
+        raise ValueError("a node voltage is not finite")
+    return float(min(bottoms))
+
+
 def levels_before(t, v, events, lead):
     """Value of v at lead seconds before each event time."""
     t = np.asarray(t, dtype=float)
