@@ -41,6 +41,10 @@ hbt = "wcs"
 # Every crossing names its supply, temperature and iref, so that the rows that
 # shift one of them collapse to a single run.
 CROSSINGS = [
+    # The three corners themselves, so that the peak ratio covers them.
+    ("typ", "tt, 1.2 V, 27 C", ["--corner", "typ", "--at", "temp=27", "--at", "vdd=1.2", "--at", "iref=1e-5"]),
+    ("slow", "ss, worst-case passives, 1.08 V, -20 C", ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
+    ("fast", "ff, best-case passives, 1.32 V, 85 C", ["--corner", "fast", "--at", "temp=85", "--at", "vdd=1.32", "--at", "iref=1e-5"]),
     ("slow_hot", "ss, worst-case passives, 1.08 V, 85 C", ["--corner", "slow", "--at", "temp=85", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
     ("fast_cold", "ff, best-case passives, 1.32 V, -20 C", ["--corner", "fast", "--at", "temp=-20", "--at", "vdd=1.32", "--at", "iref=1e-5"]),
     ("fast_low_hot", "ff, best-case passives, 1.08 V, 85 C", ["--corner", "fast", "--at", "temp=85", "--at", "vdd=1.08", "--at", "iref=1e-5"]),
@@ -54,6 +58,8 @@ CROSSINGS = [
     ("typ_cold", "tt, 1.2 V, -20 C", ["--corner", "typ", "--at", "temp=-20", "--at", "vdd=1.2", "--at", "iref=1e-5"]),
     ("typ_hot", "tt, 1.2 V, 85 C", ["--corner", "typ", "--at", "temp=85", "--at", "vdd=1.2", "--at", "iref=1e-5"]),
     # The bench reference at the ends of its operating range, 9 and 11 uA.
+    ("slow_hot_iref_low", "ss, worst-case passives, 1.08 V, 85 C, iref 9 uA",
+     ["--corner", "slow", "--at", "temp=85", "--at", "vdd=1.08", "--at", "iref=9e-6"]),
     ("slow_iref_low", "ss, worst-case passives, 1.08 V, -20 C, iref 9 uA",
      ["--corner", "slow", "--at", "temp=-20", "--at", "vdd=1.08", "--at", "iref=9e-6"]),
     ("fast_low_cold_iref_low", "ff, best-case passives, 1.08 V, -20 C, iref 9 uA",
@@ -67,7 +73,7 @@ CROSSINGS = [
 ]
 
 PULSE = ["trim_code", "fc_ghz", "f_low_ghz", "f_high_ghz", "bw_ghz", "vpk_mv", "t90_ns", "tank_vmax_v",
-         "latency_ns", "sink_vmin_v"]
+         "latency_ns", "sink_vmin_v", "follower_gain", "unit_ua", "q8_fc"]
 KICK = ["polarity_errors", "kick_mv"]
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
@@ -89,6 +95,16 @@ def read_figures(path, names):
     if missing:
         raise ValueError(f"{path}: no figure {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+def peak_ratio(peaks):
+    """Largest over smallest of the output peaks."""
+    values = [float(value) for value in peaks]
+    if len(values) < 2:
+        raise ValueError("a ratio needs at least two peaks")
+    if min(values) <= 0:
+        raise ValueError("a peak is not positive")
+    return max(values) / min(values)
 
 
 def run(crossing):
@@ -123,28 +139,39 @@ def table(results, stamp):
         "The trim code is chosen at the crossing's process, 1.2 V and 27 C, and then held at the crossing's "
         "supply and temperature. The kick bench runs without mismatch here. The latency runs from the trigger "
         "edge to the envelope's 50% point, and the sink drain is the lowest drain voltage of the output sinks "
-        "while the buffer window is open.",
+        "while the output envelope is above 10% of its peak and the buffer window is open. The follower gain "
+        "is the output peak over the tank peak, the unit current the s8 group's peak current over its eight "
+        "units, and Q8 the whole tail current integrated while the s8 group is above half its peak.",
         "",
         "| Crossing | Conditions | Trim code | fc (GHz) | -10 dB band (GHz) | Bandwidth (GHz) | Peak (mV) "
-        "| t90 (ns) | Tank node (V) | Latency (ns) | Sink drain (V) | Kick polarity errors | Kick ring (mV) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "| t90 (ns) | Tank node (V) | Latency (ns) | Sink drain (V) | Follower gain | Unit (uA) | Q8 (fC) "
+        "| Kick polarity errors | Kick ring (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     failed = []
     missed = []
+    peaks = {}
     for name, conditions, _ in CROSSINGS:
         status, command = results[name]
         try:
-            trim, fc, low, high, bw, vpk, t90, top, delay, sink = read_figures(
+            trim, fc, low, high, bw, vpk, t90, top, delay, sink, gain, unit, q8 = read_figures(
                 bench_log(name, "pulse", "command.log"), PULSE)
             errors, ring = read_figures(bench_log(name, "kick", "post.log"), KICK)
         except ValueError as problem:
             failed.append(name)
-            lines.append(f"| {name} | {conditions} | no figures from `{command}` (exit {status}): {problem} |||||||||||")
+            lines.append(f"| {name} | {conditions} | no figures from `{command}` (exit {status}): {problem} "
+                         "||||||||||||||")
             continue
         if status != 0:
             missed.append(name)
+        peaks[name] = vpk
         lines.append(f"| {name} | {conditions} | {trim:.0f} | {fc:.3f} | {low:.2f} to {high:.2f} | {bw:.2f} "
-                     f"| {vpk:.1f} | {t90:.3f} | {top:.3f} | {delay:.3f} | {sink:.3f} | {errors:.0f} | {ring:.0f} |")
+                     f"| {vpk:.1f} | {t90:.3f} | {top:.3f} | {delay:.3f} | {sink:.3f} | {gain:.3f} | {unit:.0f} "
+                     f"| {q8:.0f} | {errors:.0f} | {ring:.0f} |")
+    if len(peaks) > 1:
+        low_name, high_name = min(peaks, key=peaks.get), max(peaks, key=peaks.get)
+        lines += ["", f"The output peak spans {peaks[low_name]:.1f} mV ({low_name}) to {peaks[high_name]:.1f} mV "
+                  f"({high_name}), a ratio of {peak_ratio(peaks.values()):.2f} against the goal of 1.3."]
     if missed:
         lines += ["", "signoff sim missed a row of signoff/pulser.toml at: " + ", ".join(missed) + ". "
                   "Its rows are judged there with the limits of every corner, so the peak is held to 150 mV "

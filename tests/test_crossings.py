@@ -37,3 +37,14 @@ def test_garbled_figure_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(ValueError, match="no such file"):
         crossings.read_figures(tmp_path / "command.log", ["fc_ghz"])
+
+
+def test_peak_ratio_either_order():
+    assert crossings.peak_ratio([150.0, 195.0, 180.0]) == pytest.approx(1.3)
+    assert crossings.peak_ratio([195.0, 180.0, 150.0]) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("peaks", [[], [180.0], [180.0, 0.0], [180.0, -20.0]])
+def test_peak_ratio_refuses_bad_peaks(peaks):
+    with pytest.raises(ValueError):
+        crossings.peak_ratio(peaks)
