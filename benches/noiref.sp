@@ -39,16 +39,17 @@ cload_n outn 0 50f
 .ic v(xdut.xenv.run)=0 v(xdut.xenv.slave)={vdd}
 
 .control
-save v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(iref) v(xdut.ready) v(xdut.xenv.run) v(xdut.vb_tail) v(xdut.vb_dly)
+save v(trig) v(pol) v(outp) v(outn) v(xdut.tp) v(xdut.tn) v(iref) i(vrefsup) v(xdut.ready) v(xdut.xenv.run) v(xdut.vb_tail) v(xdut.vb_buf) v(xdut.vb_dly)
 
 * The step is left to the truncation error, as in the wake-up bench.
 option trtol=0.1
 tran 1p 972n 0 50p
 
 let vtank = v(xdut.tp) - v(xdut.tn)
+let iref_a = -i(vrefsup)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata noiref.txt v(trig) v(pol) v(outp) v(outn) vtank v(iref) v(xdut.ready) v(xdut.xenv.run) v(xdut.vb_tail) v(xdut.vb_dly)
+wrdata noiref.txt v(trig) v(pol) v(outp) v(outn) vtank iref_a v(iref) v(xdut.ready) v(xdut.xenv.run) v(xdut.vb_tail) v(xdut.vb_buf) v(xdut.vb_dly)
 .endc
 .end

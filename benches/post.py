@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from pulsemeas.bursts import sort_pulses  # noqa: E402
+from pulsemeas.bursts import bursts, sort_pulses  # noqa: E402
 from pulsemeas.envelope import crossing, envelope, highest, peak  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import operating_point_fell_back  # noqa: E402
@@ -210,10 +210,58 @@ def polsweep(folder, vdd):
 NOIREF_WINDOW = 3e-9
 PULSE_LEVEL = 0.015  # a tenth of the 150 mV pulse floor
 PULSE_GAP = 1e-9
+REFERENCE_OFF = 0.01
+REFERENCE_ON = 0.99
+LINES = ("tail", "buf", "dly")
+
+
+def reference_return(t, current):
+    """Last time iref is below 1% of its final value, and the first time after that it reaches 99%."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    final = current[-1]
+    if not final > 0:
+        raise ValueError(f"iref ends at {final:g} A, so it never returns")
+    low = np.flatnonzero(current < REFERENCE_OFF * final)
+    if low.size == 0:
+        raise ValueError("iref never drops below 1% of its final value")
+    off = float(t[low[-1]])
+    on = crossing(t, current, REFERENCE_ON * final, rising=True, after=off)
+    return off, on
+
+
+def ready_rise(t, ready, vdd, after):
+    """First rise of ready through vdd/2 at or after a time, or that time itself if ready is already high."""
+    if np.interp(after, t, ready) > vdd / 2:
+        return float(after)
+    return crossing(t, ready, vdd / 2, rising=True, after=after)
+
+
+def worst_line_error(wave, at, settled):
+    """Signed error of the bias line that is farthest from its settled value at a time."""
+    errors = [float(np.interp(at, wave["time"], wave[f"v(xdut.vb_{line})"])) - settled for line in LINES]
+    return max(errors, key=abs)
+
+
+def ready_figures(wave, vdd):
+    """iref, the delay after iref is back at 99% and the worst line error at ready's first rise once iref was off."""
+    t = wave["time"]
+    try:
+        off, on = reference_return(t, wave["iref_a"])
+        rise = ready_rise(t, wave["v(xdut.ready)"], vdd, off)
+    except ValueError as error:
+        sys.exit(f"post: {error}")
+
+    # Every line settles to the reference diode's voltage, which the pulses at the
+    # end of the record move by under 0.2 mV.
+    settled = float(wave["v(iref)"][-1])
+    return {"iref": float(np.interp(rise, t, wave["iref_a"])), "delay": rise - on,
+            "line_error": worst_line_error(wave, rise, settled)}
 
 
 def noiref(folder, vdd):
-    wave = read_wrdata(Path(folder, "noiref.txt"), ["v(trig)", "v(pol)", "v(outp)", "v(outn)"])
+    names = ["v(trig)", "v(pol)", "v(outp)", "v(outn)", "iref_a", "v(iref)", "v(xdut.ready)"]
+    wave = read_wrdata(Path(folder, "noiref.txt"), names + [f"v(xdut.vb_{line})" for line in LINES])
     t = wave["time"]
     triggers, _ = triggers_and_bits(wave, vdd)
     if len(triggers) != 2:
@@ -231,13 +279,58 @@ def noiref(folder, vdd):
         vpk = max(burst["peak"] for burst in result["triggered"])
     else:
         vpk = peak(t, vout, second, second + NOIREF_WINDOW)
+    ready = ready_figures(wave, vdd)
     emit("untriggered", len(result["untriggered"]), "{:d}")
     emit("triggered", len(result["triggered"]), "{:d}")
     emit("vpk_mv", 1e3 * vpk)
+    emit("ready_delay_ns", 1e9 * ready["delay"])
+    emit("line_error_mv", 1e3 * ready["line_error"])
+
+
+IRAMP_WINDOW = 3e-9
+
+
+def iramp(folder, vdd):
+    names = ["v(trig)", "v(pol)", "v(outp)", "v(outn)", "vtank", "iref_a", "v(iref)", "v(xdut.ready)"]
+    wave = read_wrdata(Path(folder, "iramp.txt"), names + [f"v(xdut.vb_{line})" for line in LINES])
+    t = wave["time"]
+    triggers, bits = triggers_and_bits(wave, vdd)
+
+    # FIRED AND UNTRIGGERED
+    vout = wave["v(outp)"] - wave["v(outn)"]
+    try:
+        found = bursts(t, vout, PULSE_LEVEL, PULSE_GAP)
+    except ValueError as error:
+        sys.exit(f"post: {error}")
+    if triggers[-1] + IRAMP_WINDOW > t[-1]:
+        sys.exit(f"post: the record ends before the window of the trigger at {triggers[-1]:g} s")
+    windows = [(trigger, trigger + IRAMP_WINDOW) for trigger in triggers]
+    fired = [k for k, (start, stop) in enumerate(windows)
+             if any(start <= burst["start"] <= stop for burst in found)]
+    untriggered = [burst for burst in found
+                   if not any(start <= burst["start"] <= stop for start, stop in windows)]
+
+    ready = ready_figures(wave, vdd)
+    emit("fired", len(fired), "{:d}")
+    emit("untriggered", len(untriggered), "{:d}")
+    emit("ready_iref_ua", 1e6 * ready["iref"])
+    emit("ready_delay_ns", 1e9 * ready["delay"])
+    emit("line_error_mv", 1e3 * ready["line_error"])
+    if not fired:
+        sys.exit("post: no trigger fired a pulse, so the record has no first pulse")
+
+    # FIRST PULSE AND POLARITY
+    try:
+        result = judge_pattern(t, wave["vtank"], vout, [triggers[k] for k in fired], [bits[k] for k in fired],
+                               window=WINDOW)
+    except ValueError as error:
+        sys.exit(f"post: {error}")
+    emit("first_vpk_mv", 1e3 * result["peak_out"][0])
+    emit("polarity_errors", result["polarity_errors"], "{:d}")
 
 
 MODES = {"pattern": pattern, "kick": kick, "wakeup": wakeup, "polsweep": polsweep, "noiref": noiref,
-         "opcheck": None}
+         "iramp": iramp, "opcheck": None}
 
 
 def main():

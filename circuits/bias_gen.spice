@@ -65,18 +65,72 @@ xcopy15 copy14 vb_dly copy15 vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
 xcopy16 copy15 vb_dly vss vss sg13_lv_nmos w=0.15u l=0.3u  ; as xcopy1
 
 * SETTLING DELAY
-* A trip of the copy only shows that the lines have passed about 130 mV below their
-* settled level, so ready waits for the weak pull-up of settle before it rises.
-* settle falls as soon as sense passes the nmos threshold, which adds nothing to
-* the detection of a missing iref.
-xsettlep settlew sense vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum, keeps the long gate off sense
-xsettlew settle vss settlew vdd sg13_lv_pmos w=0.15u l=40u  ; 0.08 to 0.13 uA into settle
-xsettlen settle sense vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, outruns the pull-up once sense rises
-xsettlec settle vss cap_cmim w=4.5u l=4.5u  ; 31 fF, about 190 ns at slow and 150 ns at fast from the pull-up
-xsettlebn settleb settle vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, settle moves slowly
+* settle charges from a copy of vb_buf, so the delay waits for the lines to come
+* up and then runs about 0.2 us. Gate capacitance times it rather than MIM, whose
+* corner would add to the lines' own spread between slow and fast.
+xtc1 tbias vb_buf tc1 vss sg13_lv_nmos w=0.27u l=0.3u  ; twenty-four in series at the reference's 0.27 um fingers, a 1:24 copy, 0.40 uA at every corner
+xtc2 tc1 vb_buf tc2 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc3 tc2 vb_buf tc3 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc4 tc3 vb_buf tc4 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc5 tc4 vb_buf tc5 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc6 tc5 vb_buf tc6 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc7 tc6 vb_buf tc7 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc8 tc7 vb_buf tc8 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc9 tc8 vb_buf tc9 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc10 tc9 vb_buf tc10 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc11 tc10 vb_buf tc11 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc12 tc11 vb_buf tc12 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc13 tc12 vb_buf tc13 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc14 tc13 vb_buf tc14 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc15 tc14 vb_buf tc15 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc16 tc15 vb_buf tc16 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc17 tc16 vb_buf tc17 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc18 tc17 vb_buf tc18 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc19 tc18 vb_buf tc19 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc20 tc19 vb_buf tc20 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc21 tc20 vb_buf tc21 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc22 tc21 vb_buf tc22 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc23 tc22 vb_buf tc23 vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtc24 tc23 vb_buf tcf vss sg13_lv_nmos w=0.27u l=0.3u  ; as xtc1
+xtce tcf en tcg vss sg13_lv_nmos w=0.3u l=0.13u  ; cuts the copy while en is low
+xtcr tcg readyb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; cuts the copy once ready is high, so the delay draws nothing idle
+xtp tbias tbias vdd vdd sg13_lv_pmos w=1.5u l=2u  ; mirror input, long l against the drain swing of settle
+xtpu1 tbias en vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; parks the mirror at vdd while en is low, which also gives the node a DC level
+xtpu2 tbias readyb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; parks it once ready is high
+xts settle tbias vdd vdd sg13_lv_pmos w=0.5u l=2u  ; a third of the copy, about 0.13 uA into settle
+xtcap vdd settle vdd vdd sg13_lv_pmos w=1.6u l=2u  ; inverted up to the trip, sets the delay
+xsettlen settle sense vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, outruns the copy once sense rises
+xsettler settle enb vss vss sg13_lv_nmos w=0.15u l=0.13u  ; restarts the delay from zero at every en
+xkeep settle readyb vdd vdd sg13_lv_pmos w=0.15u l=2u  ; holds settle once the copy is cut, weaker than xsettlen
+xsettlebn settleb settle vss vss sg13_lv_nmos w=0.15u l=0.13u  ; minimum, leaks least with en low at fast
 xsettlebp settleb settle vdd vdd sg13_lv_pmos w=0.15u l=0.3u  ; long l trims the crowbar while settle crosses
 xsettledn settled settleb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; drives the nand input
 xsettledp settled settleb vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; drives the nand input
+
+* RATE HOLD
+* While vb_tail rises, xrc's current flows in xrd and xrm holds settle low as long
+* as it exceeds half the delay current, above about 0.09 mV/ns (the end of a 1 us
+* ramp of iref rises at 0.14 to 0.21 mV/ns). The diode's log decay keeps the hold
+* 0.5 to 1.3 us after the line stops. The hold is armed only when sense is high
+* with en up for 0.2 us or more. A ramp from zero and a missing iref do that, the
+* short dip of vb_dly after en rises does not. Ready rising disarms it.
+xagep1 agem enb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; minimum, cuts the age pull-up while en is low
+xagep2 enage vss agem agem sg13_lv_pmos w=0.15u l=40u  ; about 0.1 uA into xagec, its own well on agem, because a well at vdd added 5 nA to the off current at fast
+xagen enage enb vss vss sg13_lv_nmos w=0.15u l=0.13u  ; clears the age while en is low
+xagec enage vss cap_cmim w=5.4u l=5.4u  ; 44 fF, arming waits 0.2 to 0.3 us after en rises
+xarms1 armb sense arms vss sg13_lv_nmos w=0.15u l=0.13u  ; sets the latch, in series with the age
+xarms2 arms enage vss vss sg13_lv_nmos w=0.15u l=0.13u  ; sets the latch, in series with sense
+xarmr1 armb readyb vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; clears the latch when ready rises, outruns the keeper pair
+xarmr2 armb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u  ; clears the latch while en is low
+xarmn arm armb vss vss sg13_lv_nmos w=0.15u l=0.13u  ; static node, minimum
+xarmp arm armb vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; static node, minimum
+xarmkn1 armb arm armk vss sg13_lv_nmos w=0.15u l=0.13u  ; keeper pair, weak, and minimum l leaks least with en low at fast
+xarmkn2 armk arm vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as xarmkn1
+xarmkp armb arm vdd vdd sg13_lv_pmos w=0.15u l=1u  ; keeper, long l so set and clear win
+xrc vb_tail rated cap_cmim w=22u l=22u  ; 0.73 pF, 66 nA at 0.09 mV/ns
+xrsw rated arm rate vss sg13_lv_nmos w=0.3u l=0.13u  ; leaves xrc floating while disarmed, so it takes no charge from vb_tail at wake-up
+xrd rate rate vss vss sg13_lv_nmos w=1u l=4u  ; 4 um2 for an 8% sigma on the mirror ratio
+xrm settle rate vss vss sg13_lv_nmos w=2u l=4u  ; twice xrd against the delay current
 
 * READY
 * en sits at the top of the nand stack and drives the pmos alone, so ready follows

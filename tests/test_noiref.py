@@ -15,7 +15,13 @@ VDD = 1.08
 F0 = 8e9
 FIRST = 100e-9
 SECOND = 400e-9
-COLUMNS = ["time", "v(trig)", "v(pol)", "v(outp)", "v(outn)"]
+IREF = 10e-6
+IREF_OFF = 20e-9
+IREF_BACK = 200e-9
+READY_BACK = 300e-9
+SETTLED = 0.7
+COLUMNS = ["time", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "iref_a", "v(iref)", "v(xdut.ready)",
+           "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
 
 
 def load_post():
@@ -49,12 +55,27 @@ def edge(t, at, width=50e-12):
     return np.clip((t - at) / width, 0, 1)
 
 
-def record(pulses, triggers=(FIRST, SECOND), stop=SECOND + 12e-9):
-    """Noiref record with trig pulses at triggers and output bursts given as (start, amplitude)."""
-    t = grid(stop, [start - 1e-9 for start, _ in pulses] + [at - 1e-9 for at in triggers])
+def record(pulses, triggers=(FIRST, SECOND), stop=SECOND + 12e-9, ready_back=READY_BACK, ready_falls=True,
+           errors=(-3e-3, 2e-3, -4e-3)):
+    """Noiref record with trig pulses at triggers and output bursts given as (start, amplitude).
+
+    iref is off from 20 to 200 ns with 1 ns edges, ready is low while it is off and
+    rises again at ready_back, and the lines hold their errors once ready is back.
+    """
+    fine = [start - 1e-9 for start, _ in pulses] + [at - 1e-9 for at in triggers] + [IREF_BACK - 1e-9]
+    if ready_back is not None:
+        fine.append(ready_back - 1e-9)
+    t = grid(stop, fine)
     trig = sum(VDD * (edge(t, at) - edge(t, at + 2e-9)) for at in triggers) + 0 * t
     vout = sum(burst(t, start, amplitude) for start, amplitude in pulses) + 0 * t
-    return np.column_stack([t, trig, np.full_like(t, VDD), 0.9 + vout / 2, 0.9 - vout / 2])
+    iref = IREF * (1 - edge(t, IREF_OFF, 1e-9) + edge(t, IREF_BACK, 1e-9))
+    ready = VDD * (1 - (edge(t, IREF_OFF + 150e-9) if ready_falls else 0 * t))
+    if ready_back is not None and ready_falls:
+        ready = ready + VDD * edge(t, ready_back)
+    lines = [np.where(t < ready_back if ready_back else t < stop, SETTLED - 0.05, SETTLED + error)
+             for error in errors]
+    return np.column_stack([t, trig, np.full_like(t, VDD), 0.9 + vout / 2, 0.9 - vout / 2, iref,
+                            np.full_like(t, SETTLED), ready] + lines)
 
 
 def write(folder, data, columns=COLUMNS):
@@ -170,7 +191,36 @@ def test_bad_input_fails(case):
 def test_one_triggered_pulse(tmp_path, capsys):
     write(tmp_path, record([(SECOND + 0.5e-9, 0.19)]))
     result = figures(capsys, tmp_path)
-    assert result == {"untriggered": 0, "triggered": 1, "vpk_mv": pytest.approx(190, rel=1e-3)}
+    assert result["untriggered"] == 0
+    assert result["triggered"] == 1
+    assert result["vpk_mv"] == pytest.approx(190, rel=1e-3)
+
+
+# READY AFTER IREF RETURNS
+
+@pytest.mark.parametrize("ready_back", [250e-9, 350e-9])
+def test_ready_delay_from_iref_at_99_percent(tmp_path, capsys, ready_back):
+    write(tmp_path, record([(SECOND + 0.5e-9, 0.19)], ready_back=ready_back))
+    # the 1 ns step of iref passes 99% at 200.99 ns, ready crosses vdd/2 25 ps into its edge
+    expected = 1e9 * (ready_back + 25e-12 - (IREF_BACK + 0.99e-9))
+    assert figures(capsys, tmp_path)["ready_delay_ns"] == pytest.approx(expected, abs=0.06)
+
+
+@pytest.mark.parametrize("errors, worst", [((-3e-3, 2e-3, -4e-3), -4), ((5e-3, -1e-3, 2e-3), 5)])
+def test_line_error_when_ready_rises(tmp_path, capsys, errors, worst):
+    write(tmp_path, record([(SECOND + 0.5e-9, 0.19)], errors=errors))
+    assert figures(capsys, tmp_path)["line_error_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_ready_that_never_fell_reads_before_iref(tmp_path, capsys):
+    write(tmp_path, record([(SECOND + 0.5e-9, 0.19)], ready_falls=False))
+    assert figures(capsys, tmp_path)["ready_delay_ns"] < 0
+
+
+def test_ready_not_back_fails(tmp_path):
+    write(tmp_path, record([(SECOND + 0.5e-9, 0.19)], ready_back=None))
+    with pytest.raises(SystemExit):
+        post.noiref(tmp_path, VDD)
 
 
 def test_pulse_when_iref_returns_is_untriggered(tmp_path, capsys):
@@ -212,9 +262,10 @@ def test_missing_file_fails(tmp_path):
         post.noiref(tmp_path, VDD)
 
 
-def test_missing_column_fails(tmp_path):
-    write(tmp_path, np.delete(record([]), COLUMNS.index("v(outn)"), axis=1),
-          [name for name in COLUMNS if name != "v(outn)"])
+@pytest.mark.parametrize("column", ["v(outn)", "iref_a", "v(xdut.ready)"])
+def test_missing_column_fails(tmp_path, column):
+    write(tmp_path, np.delete(record([]), COLUMNS.index(column), axis=1),
+          [name for name in COLUMNS if name != column])
     with pytest.raises(WaveformError):
         post.noiref(tmp_path, VDD)
 
@@ -237,4 +288,5 @@ def test_command_prints_the_figures(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "noiref"],
                           env=env, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert done.stdout.splitlines() == ["untriggered = 0", "triggered = 1", "vpk_mv = 190"]
+    assert done.stdout.splitlines()[:3] == ["untriggered = 0", "triggered = 1", "vpk_mv = 190"]
+    assert [line.split(" = ")[0] for line in done.stdout.splitlines()[3:]] == ["ready_delay_ns", "line_error_mv"]
