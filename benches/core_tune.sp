@@ -1,12 +1,23 @@
 core tank resonance at every trim code, 3-unit tail, next stage attached
 .include ../circuits/tank_ind.spice
 .include ../circuits/out_buf.spice
+.include ../circuits/bias_gen.spice
 
 .param code=0
 vsup vdd 0 {vdd}
 xcore tp tn cs 0 0 trim0 trim1 trim2 0 pulser_core
 xind tp tn vdd 0 tank_ind
-xbuf tp tn 0 0 outp outn vdd 0 out_buf
+
+* NEXT STAGE AS IN A PULSE
+* The window is open and the sinks are biased, because the followers' gate
+* capacitance with the window closed is far from the one the tank sees.
+vrefsup refsup 0 {vdd}
+iref_src refsup iref 10u
+xbias iref vdd ready vb_tail vb_buf vb_dly vdd 0 bias_gen
+xbuf tp tn vdd vb_buf outp outn vdd 0 out_buf
+rload outp outn 100
+cload_p outp 0 50f
+cload_n outn 0 50f
 croute_p tp 0 10f
 croute_n tn 0 10f
 itail cs 0 480u

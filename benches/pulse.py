@@ -53,9 +53,12 @@ ven en 0 {{vdd}}
 xbias iref en ready vb_tail vb_buf vb_dly vdd 0 bias_gen
 xcore tp tn cs 0 0 trim0 trim1 trim2 0 pulser_core
 xind tp tn vdd 0 tank_ind
-xbuf tp tn 0 vb_buf outp outn vdd 0 out_buf
+xbuf tp tn vdd vb_buf outp outn vdd 0 out_buf
 cwire_tp tp 0 10f
 cwire_tn tn 0 10f
+rload outp outn 100
+cload_p outp 0 50f
+cload_n outn 0 50f
 itail cs 0 {tail}
 {trim}iac tp tn dc 0 ac 1
 .control
@@ -96,8 +99,7 @@ def estimate(env, folder):
 
 def fire(env, folder, code, vdd, temp, name):
     wave = Path(folder, name + ".txt")
-    nodes = ["v(trig)", "v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.win)",
-             "v(xdut.xbuf.sp)", "v(xdut.xbuf.sn)"] + UNIT_DRAINS
+    nodes = ["v(trig)", "v(outp)", "v(outn)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.win)"] + UNIT_DRAINS
     currents = [STEP_CURRENT.format(n) for n in STEPS]
     columns = nodes + [STEP_CURRENT.format(8), "itail"]
     deck = one_pulse_deck(env, code, vdd, temp, RECORD + 0.6e-9, wave.name, columns, nodes + currents + ["v(vdd)"],
@@ -111,7 +113,7 @@ def fire(env, folder, code, vdd, temp, name):
     t_trig = crossing(t, data["v(trig)"], vdd / 2, rising=True)
     band = band_edges(t, vout, t_trig, record=RECORD)
     tank_top = highest(t, [data["v(xdut.tp)"], data["v(xdut.tn)"]])
-    sink_bottom = lowest_during_pulse(t, [data["v(xdut.xbuf.sp)"], data["v(xdut.xbuf.sn)"]], vout, SINK_SHARE,
+    sink_bottom = lowest_during_pulse(t, [data["v(outp)"], data["v(outn)"]], vout, SINK_SHARE,
                                       data["v(xdut.win)"], vdd / 2)
     step = top_step(t, data[STEP_CURRENT.format(8)], data["itail"], vtank, [data[name] for name in UNIT_DRAINS])
     vpk = peak(t, vout, t_trig, t_trig + RECORD)

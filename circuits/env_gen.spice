@@ -104,14 +104,34 @@ xd2n d2 half2 d2s vss sg13_lv_nmos w=0.8u l=0.13u  ; triode, the starving device
 xd2s d2s vb_dly vss vss sg13_lv_nmos w=2.2u l=0.3u  ; starved like tap2 so d2 falls with it
 
 * TAIL STEPS
-xs1sw cs s1 s1m vss sg13_lv_nmos w=4u l=0.13u  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs1m s1m vb_tail vss vss sg13_lv_nmos w=5.93u l=0.13u ng=2  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
-xs2sw cs s2 s2m vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs2m s2m vb_tail vss vss sg13_lv_nmos w=11.86u l=0.13u ng=4  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
-xs4sw cs s4 s4m vss sg13_lv_nmos w=16u l=0.13u ng=4  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs4m s4m vb_tail vss vss sg13_lv_nmos w=23.72u l=0.13u ng=8  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
-xs8sw cs s8 s8m vss sg13_lv_nmos w=32u l=0.13u ng=8  ; 4 um a unit keeps the drop under 0.1 V at 160 uA, slow
-xs8m s8m vb_tail vss vss sg13_lv_nmos w=47.44u l=0.13u ng=16  ; 5.93 um a unit, about 150 uA at typ, sets the ff tank node below 1.6 V
+* Each unit is eighteen 0.27/0.3 um fingers, the finger of the reference stack in
+* bias_gen, so the unit current follows iref over process and temperature. Units
+* with other fingers or lengths drift by 13 to 90% against the stack.
+xs1sw cs s1 s1m vss sg13_lv_nmos w=4u l=0.13u  ; 4 um a unit, under 0.1 V drop at slow
+xs1m s1m vb_tail vss vss sg13_lv_nmos w=4.86u l=0.3u ng=18  ; one unit, about 170 uA at typ with 0.3 V on its drain
+xs2sw cs s2 s2m vss sg13_lv_nmos w=8u l=0.13u ng=2  ; 4 um a unit, under 0.1 V drop at slow
+xs2m s2m vb_tail vss vss sg13_lv_nmos w=9.72u l=0.3u ng=36  ; two units
+xs4sw cs s4 s4m vss sg13_lv_nmos w=16u l=0.13u ng=4  ; 4 um a unit, under 0.1 V drop at slow
+xs4m s4m vb_tail vss vss sg13_lv_nmos w=19.44u l=0.3u ng=72  ; four units
+xs8sw cs s8 s8m vss sg13_lv_nmos w=32u l=0.13u ng=8  ; 4 um a unit, under 0.1 V drop at slow
+xs8m s8m vb_tail vss vss sg13_lv_nmos w=38.88u l=0.3u ng=144  ; eight units
+
+* TAIL KICK CANCEL
+* A unit drain that steps from vss to about 0.3 V pushes gate charge into vb_tail,
+* which lifted the line by 15 mV and the unit current by 10% during s8. Each step
+* gets an inverted copy of its switch gate that takes the charge back through a MIM.
+xs1cn s1cancel s1 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum, drives 2 fF
+xs1cp s1cancel s1 vddsw vdd sg13_lv_pmos w=0.6u l=0.13u  ; minimum, drives 2 fF
+xs1cc vb_tail s1cancel cap_cmim w=1.15u l=1.15u  ; 2 fF, the smallest MIM, about 1.5 fC a unit
+xs2cn s2cancel s2 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum, drives 3 fF
+xs2cp s2cancel s2 vddsw vdd sg13_lv_pmos w=0.6u l=0.13u  ; minimum, drives 3 fF
+xs2cc vb_tail s2cancel cap_cmim w=1.31u l=1.31u  ; 2.6 fF for two units
+xs4cn s4cancel s4 vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum, drives 5 fF
+xs4cp s4cancel s4 vddsw vdd sg13_lv_pmos w=0.6u l=0.13u  ; minimum, drives 5 fF
+xs4cc vb_tail s4cancel cap_cmim w=1.85u l=1.85u  ; 5.2 fF for four units
+xs8cn s8cancel s8 vss vss sg13_lv_nmos w=0.6u l=0.13u  ; follows s8 within 15 ps into 10 fF
+xs8cp s8cancel s8 vddsw vdd sg13_lv_pmos w=1.2u l=0.13u  ; follows s8 within 15 ps into 10 fF
+xs8cc vb_tail s8cancel cap_cmim w=2.6u l=2.6u  ; 10 fF for eight units
 
 * WINDOW
 xrunbn runb run vss vss sg13_lv_nmos w=0.5u l=0.13u  ; drives the 2 um stretch pull-up

@@ -4,7 +4,8 @@ xbias iref en ready vb_tail vb_buf vb_dly vdd vss bias_gen
 xenv trig ready cs win d2 vb_tail vb_dly vdd vss env_gen
 xkick trig pol ready d2 vb_dly kp kn vdd vss kick_drv
 xcore tp tn cs kp kn trim0 trim1 trim2 vss pulser_core
-xind tp tn vdd vss tank_ind
+xrail en ctd ctd ct vdd vss ct_rail
+xind tp tn ct vss tank_ind
 xbuf tp tn win vb_buf outp outn vdd vss out_buf
 
 * ESTIMATED WIRING

@@ -5,8 +5,8 @@ xpair_p tp tn cs vss sg13_lv_nmos w=40u l=0.13u ng=20 ; gm/ID 15 at the 3-unit s
 xpair_n tn tp cs vss sg13_lv_nmos w=40u l=0.13u ng=20 ; same as xpair_p, 30 uA/um at the 15-unit peak
 
 * FIXED TANK CAPACITANCE
-xfix_p tp vss cap_cmim w=8.7u l=8.7u ; 115 fF, centres the trim range with the drawn wiring and the routes outside the core
-xfix_n tn vss cap_cmim w=8.7u l=8.7u ; same as xfix_p
+xfix_p tp vss cap_cmim w=5.8u l=5.8u ; 51 fF, centres the trim range with the drawn wiring, the routes outside the core and 125 um followers
+xfix_n tn vss cap_cmim w=5.8u l=5.8u ; same as xfix_p
 
 * TRIM BANK
 * Each bit is a MIM to a switch on vss. Switches (0.66 ohm mm at typ) are sized so that

@@ -1,1 +1,1 @@
-FIXED_MIM_UM = 8.7  # fixed tank MIM side, recentred after extraction
+FIXED_MIM_UM = 5.8  # fixed tank MIM side, recentred for the 125 um followers

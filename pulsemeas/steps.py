@@ -3,6 +3,7 @@ import numpy as np
 from .envelope import envelope
 
 HALF = 0.5
+PLATEAU = 0.9
 
 
 def top_step(t, step_current, tail_current, vtank, drains, units=8):
@@ -11,7 +12,9 @@ def top_step(t, step_current, tail_current, vtank, drains, units=8):
     The top step is on while the current of its own switch group (units
     units) is above half its peak. Its charge is the whole tail current
     integrated over that time, the unit current is the group's peak over its
-    units, and the level at its start is the tank envelope there.
+    units, and the level at its start is the tank envelope there. The unit
+    drains are read while the group is above 90% of its peak, so the dip as
+    its switch turns on does not count.
     """
     t = np.asarray(t, dtype=float)
     step = np.asarray(step_current, dtype=float)
@@ -47,7 +50,8 @@ def top_step(t, step_current, tail_current, vtank, drains, units=8):
     # LEVEL AND HEADROOM
     tu, env = envelope(t, vtank)
     level = float(np.interp(start, tu, env))
-    bottoms = [float(np.min(np.interp(grid, t, np.asarray(v, dtype=float)))) for v in drains]
+    plateau = step > PLATEAU * top
+    bottoms = [float(np.min(np.asarray(v, dtype=float)[plateau])) for v in drains]
     if not all(np.isfinite(bottoms)):
         raise ValueError("a drain voltage is not finite")
     return {"start": start, "length": length, "charge": charge, "unit_current": top / units,

@@ -133,3 +133,11 @@ def test_sink_reading_refuses_bad_input():
         lowest_during_pulse(t, [np.full_like(t, np.nan)], vout, 0.1, gate, 0.6)
     with pytest.raises(ValueError):
         lowest_during_pulse(t, [sp], vout, 1.5, gate, 0.6)
+
+
+def test_top_step_drain_skips_the_turn_on_dip():
+    t = ragged_time(3e-9)
+    step = trapezoid(t, 1.0e-9, 1.2e-3, 0.18e-9)
+    # A dip to 0.05 V at 1.011 ns, past the half-peak edge but before the plateau, then 0.22 V on it
+    drain = 0.4 - trapezoid(t, 1.006e-9, 0.35, 0.0, edge=5e-12) - trapezoid(t, 1.08e-9, 0.18, 0.04e-9)
+    assert top_step(t, step, step, ramp_tank(t), [drain])["drain_min"] == pytest.approx(0.22, abs=2e-3)
