@@ -4,11 +4,13 @@ xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u  ; static node, minimum
 xenbp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; static node, minimum
 
 * PTAT CORE
+* Self-heating is off on every HBT: at tens of nA it is nil, and its thermal node
+* stalled the operating point of the whole pulser at ss, -20 C.
 * The core and the reference stay on with en low. Switched with en, the
 * reference copy kicks c2 through its gate charge, and the 20 nA core then needs
 * microseconds to recover, which ct would follow.
-xq1 b1 b1 vss vss npn13G2 Nx=1  ; unit emitter
-xq2 c2 b1 e2 vss npn13G2 Nx=8  ; 8:1 gives a delta-Vbe of 54 mV at 27 C
+xq1 b1 b1 vss vss npn13G2 Nx=1 selft=0  ; unit emitter
+xq2 c2 b1 e2 vss npn13G2 Nx=8 selft=0  ; 8:1 gives a delta-Vbe of 54 mV at 27 C
 xr1 e2 vss vss rhigh w=0.5u l=837u  ; 2.5 Mohm, about 20 nA a branch at typ
 xpa c2 c2 vdd vdd sg13_lv_pmos w=0.5u l=4u  ; unit of every copy, long for the Early effect across supply
 xpb b1 c2 vdd vdd sg13_lv_pmos w=0.5u l=4u  ; unit
@@ -28,7 +30,7 @@ xpd4 nd c2 nd3 vdd sg13_lv_pmos w=0.5u l=4u  ; as xpd1
 xnd nd nd vss vss sg13_lv_nmos w=0.5u l=2u  ; unit of the tail and bleed sinks
 
 * LEVEL SHIFT
-xqf sense sense ef vss npn13G2 Nx=1  ; ef = sense - Vbe, the CTAT half of the reference
+xqf sense sense ef vss npn13G2 Nx=1 selft=0  ; ef = sense - Vbe, the CTAT half of the reference
 xnf efs nd vss vss sg13_lv_nmos w=2u l=2u ng=4  ; four units, about 25 nA, also the idle bleed of the pass
 xnfs ef en efs vss sg13_lv_nmos w=0.3u l=0.13u  ; en switch
 
