@@ -178,7 +178,7 @@ The signed-off design was reviewed from the CI run's own netlists, with short ru
      - serious
      - iref 9 to 11 uA in the operating conditions and a reference of repeated units (SD1). The centre tap and the kick header on a regulated rail (P2-3) are not built yet.
      - rows swing_slow_iref_low, tank_fast_iref_high and tank_slow_high_supply_iref_high, and `make crossings` with every process at both supply ends and iref 9 and 11 uA.
-     - rows covered now; the rail that would widen the window is on the pending list (centre_tap_rail)
+     - covered; the centre tap is on ct_rail, and the tank node at ss, 1.32 V, -20 C with iref 11 uA is 1.333 V (kick bench)
    * - SD3
      - The clean-clone CI run on a busy machine ended SIGNOFF FAIL because the pattern bench, about 8 minutes a corner when idle, passed its 20-minute time-out.
      - serious
@@ -190,7 +190,7 @@ The signed-off design was reviewed from the CI run's own netlists, with short ru
      - moderate
      - Follower gates coupled through MIM and biased at vdd, and the window switched in the sinks' common source (R1). A first cut met the headroom but lost follower gain (design notes, output buffer headroom), so it waits for the rail.
      - the pulse bench prints sink_vmin_v at every corner and crossing.
-     - open, on the pending list (sink_headroom)
+     - covered (sink_vmin_v 0.24 V at slow with the buffer on a switched common drain)
    * - SD5
      - With iref missing the first trigger latched run and win, and later triggers were lost.
      - moderate
@@ -226,7 +226,7 @@ The signed-off design was reviewed from the CI run's own netlists, with short ru
      - serious
      - The centre tap on a rail near 1.1 V that does not follow vdd, in dropout at 1.08 V (R2). A first cut was built and not taken (design notes, centre-tap rail).
      - row tank_slow_high_supply_iref_high, and rows on the rail's phase margin and start-up with the rail.
-     - open, on the pending list (centre_tap_rail)
+     - covered (ct_rail and its rows)
    * - P2-4
      - A PMOS quench with its gate at vss conducts in proportion to vdd - Vtp, so the fall would follow process and vdd again.
      - serious
@@ -257,19 +257,19 @@ The review of the change for the swing, made apart from its design and before de
      - serious
      - Follower gates coupled through MIM and biased near vdd, the series switch removed.
      - pulse bench sink_vmin_v, output peak at every corner.
-     - first cut not taken (sink_headroom)
+     - taken in another form: sinks on the outputs and the window in the followers' common drain (sink_vmin_v 0.24 V at slow)
    * - R2
      - A Vth-tracking reference scaled to 1.0 V at typ spreads the rail over 0.74 to 1.24 V (two-diode stack at 1 uA, single-device runs), which hands back the window at ss, 1.32 V, -20 C and starves the buffer and kick at ff, 85 C.
      - serious
      - A flat rail near 1.10 V inside 1.05 to 1.20 V, with designed dropout at 1.08 V.
      - a rail bench printing vct at every corner and crossing.
-     - first cut flat within 3 mV over temperature, not taken (centre_tap_rail)
+     - covered by a delta-Vbe rail, 1.08 to 1.19 V at the corners (rail_level rows); 1.209 V at ff, worst-case passives, 1.32 V, 85 C (pending, rail_band_crossings)
    * - R3
      - An output-pole-dominant loop with a high-gain amplifier is stable at idle and has about 6 degrees at the 40 uA burst load (hand estimate).
      - serious
      - Pass-gate pole above the crossover at full load, loop gain of about 3 to 6.
      - loop bench at 0, 1 and 45 uA at every corner.
-     - first cut 44.2 degrees at fast, not taken
+     - covered (worst 49.8 degrees at ss, 1.32 V, -20 C, rail_phase_margin_slow)
    * - R4
      - An NMOS pair with a PMOS mirror has about 40 mV across its input device at ss, 1.08 V, -20 C, and a mirror-load output only pulls the pass gate to about 0.6 V.
      - serious
@@ -287,13 +287,13 @@ The review of the change for the swing, made apart from its design and before de
      - moderate
      - Current-limited start-up, defined pass gate while the bias settles.
      - start-up row, wake-up tank node at 1.32 V.
-     - seen in the first cut (40 to 100 mV overshoot), not taken
+     - covered (at most 8.8 mV from the final value 400 ns after en, rail_settling)
    * - R7
      - A thin-oxide decoupling capacitor leaks 1.9 uA at ff, 85 C for 30 pF, which breaks the idle budget with the amplifier and reference.
      - moderate
      - Thick-oxide MOS capacitor with MIM above, an idle budget.
      - energy bench idle_ua.
-     - taken in the first cut; its idle current still 1.49 uA at typ
+     - covered (thick-oxide MOS with MIM above, idle current 1.90 uA at fast)
    * - R8
      - A bias-good copy on the iref node recovers about 0.1 us ahead of the lines, so a trigger in that gap latches run on a starved line again.
      - moderate
@@ -305,7 +305,7 @@ The review of the change for the swing, made apart from its design and before de
      - moderate
      - None beyond the loop design.
      - the pattern bench prints the rail before each trigger.
-     - with the rail
+     - partly: the pattern bench holds 32 good pulses at every corner, but the rail sags by up to 154 mV over a burst (scratch runs) and the pattern bench does not print it
    * - R10
      - Every new branch adds off current unless en gates it.
      - minor
@@ -323,4 +323,134 @@ The review of the change for the swing, made apart from its design and before de
      - minor
      - As stated.
      - thirty-sample record.
-     - with the rail
+     - the rail's reference is its own HBT core, not the NMOS stack; no mismatch record of the rail alone was made
+
+Second phase: the swing's window
+--------------------------------
+
+The landing of the reference and the bias-good signal was reviewed from its CI run's decks and records (R4-1 to R4-5), and the revised swing plan was reviewed by hand (P3-1 to P3-7). The change that answers them (a centre-tap rail with its own reference, a buffer on a switched common drain, tail units of the reference's fingers, a ready that waits for the lines) was reviewed once more before design work, apart from its design, by hand calculation with the gm/ID tables and single-device runs at the corners (P4-1 to P4-7). Figures in the status column are from `signoff sim` runs of 2026-12-23 on the extracted core, and from the crossing and thirty-sample records where these are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R4-1
+     - The peak is set by growth and by the top step's charge, not by the tail's current limit. Q8 spans 249 to 468 fC and the output is 144.5 mV at ff, best-case passives, 1.08 V, -20 C.
+     - serious
+     - The centre tap on a rail, the follower gain held, the units of the reference's fingers and the amplitude set for margin. Q8 itself is not controlled (P4-5).
+     - The pulse bench prints unit_ua, t8_ps, q8_fc and level_s8_mv. Row vpk_fast_low_cold. The crossing record's peak ratio.
+     - row covered (249.1 mV); the ratio goal of 1.3 is not met (pending, swing_ratio)
+   * - R4-2
+     - A 0 to 10 uA iref ramp over 1 us raised ready at 8.1 uA at slow and the first pulse was 125.3 mV.
+     - serious
+     - ready waits on a delay timed by a copy of vb_buf and is held while vb_tail still rises after iref was missing.
+     - The iramp bench and rows iramp_first_pulse, iramp_polarity, iramp_untriggered and iramp_ready_iref at slow and fast.
+     - covered (ready at 10 uA, first pulse 229.5 mV at slow)
+   * - R4-3
+     - A static iref of 8 uA gave 140 mV at slow with ready high.
+     - moderate
+     - The datasheet states the pulse outside 9 to 11 uA. The peak still follows iref, so a weak pulse fires at 6 uA.
+     - Kick bench at 6 uA (81.2 mV at slow, 127.5 mV at fast), stated in the datasheet.
+     - stated; not fixed (pending, iref_below_range)
+   * - R4-4
+     - sink_vmin_v read the window's closing edge, not the sinks during the pulse.
+     - moderate
+     - Read while the output envelope is above 10% of its peak and the window is open.
+     - Tests with a record whose window closes after the pulse and one that closes inside it.
+     - covered
+   * - R4-5
+     - With en toggled while iref was missing, ready rose 485.7 ns after iref returned at slow.
+     - minor
+     - The datasheet gives the worst delay over the cases run.
+     - The noiref bench prints ready_delay_ns.
+     - covered (307 ns in the bench, 431 ns in the en-toggled scratch case)
+   * - P3-1
+     - The follower gain ran from 0.366 to 0.438 with the sinks in triode.
+     - serious
+     - Sinks on the outputs, followers on a switched common drain, sinks of reference fingers.
+     - The pulse bench prints follower_gain and sink_vmin_v at every corner and crossing.
+     - sinks covered (0.24 V at slow); gain -5.2% at slow and -6.5% at ss, 85 C, iref 9 uA against 5% (pending, follower_gain_spread)
+   * - P3-2
+     - With the centre tap on vdd the window for A was 53 to 69 mV.
+     - serious
+     - ct_rail, 1.13 V at typ, in dropout at 1.08 V.
+     - Rows rail_phase_margin, rail_phase_margin_slow, rail_level_idle and _load with their slow rows, rail_settling, rail_settling_slow_high, tank_slow_high_supply_iref_high, wakeup_vpk, idle_current at every corner.
+     - covered
+   * - P3-3
+     - A ramp-timed Q8 would follow its MIM's corner while the trim pulls the tank back.
+     - serious
+     - No ramp is used.
+     - Q8 printed at the passive crossings of the crossing record.
+     - covered by the record
+   * - P3-4
+     - Q8 is 0.88 to 0.93 of 15 I_unit t8, and the gate-limited paths move it.
+     - serious
+     - Q8 measured as the integral of the tail current while s8 is on.
+     - The pulse bench's q8_fc, with tests.
+     - covered
+   * - P3-5
+     - At ss, 1.08 V, -20 C the unit and its switch have about 0.25 V.
+     - serious
+     - Units of the reference's fingers; the switch stays on vdd (P4-4).
+     - The pulse bench prints unit_ua and unit_drain_min_v.
+     - printed; the 10% goal is missed (pending, unit_current_spread)
+   * - P3-6
+     - A fixed kick charge over 60 ps rings in proportion to iref.
+     - moderate
+     - Not built. A kick source on a mirror of the tail was tried and widened the spread of the peak (design notes).
+     - The kick bench at 9 and 11 uA.
+     - open (pending, kick_from_references)
+   * - P3-7
+     - Intervals timed from the reference lengthen at 9 uA, and t90 at ss, 1.08 V, 85 C had 3.8% of margin.
+     - moderate
+     - A row.
+     - Row t90_slow_hot_iref_low.
+     - covered (0.964 ns)
+   * - P4-1
+     - A rail referred to v(iref) through a divider spans 0.95 to 1.25 V, because v(iref) follows the NMOS threshold over a ratio of 1.31.
+     - serious
+     - A delta-Vbe reference on npn13G2, ct = Vbe + a PTAT level.
+     - Rows rail_level_idle, rail_level_load and their slow rows.
+     - covered at the corners; at two passive crossings the band is missed by 1 to 7 mV (pending, rail_band_crossings)
+   * - P4-2
+     - Charging 40 pF at 150 uA takes 293 to 407 ns, the pass cannot sink, and a 10 mV overshoot drains only after 800 ns.
+     - serious
+     - The loop charges ct through the pass and a 500 ohm feed whose drop shows the target early, and ct is discharged with en low.
+     - Rows rail_settling and rail_settling_slow_high.
+     - covered (at most 8.8 mV at 400 ns)
+   * - P4-3
+     - A higher trip of the copy follows vdd: 1.76 to 4.88 uA today, and 10.7 uA at ss, 1.32 V, -20 C after a 2.2 times larger ratio.
+     - serious
+     - The level trip is kept as the missing-iref detector, and ready waits on the timer and the rate hold.
+     - Rows iramp_ready_iref and swing_slow_iref_low (ready high at 9 uA).
+     - covered
+   * - P4-4
+     - The step switch with its gate at vdd is in triode below cs of about 0.5 V, so an l=0.3 unit loses about 13% to its drain voltage at slow.
+     - serious
+     - Not fixed. A cascode on a threshold-tracking bias needs the step drivers changed.
+     - unit_ua and unit_drain_min_v at every corner and crossing.
+     - open (pending, unit_current_spread)
+   * - P4-5
+     - Nothing controls t8 (113 to 202 ps), so Q8 spreads and the peak ratio stays above 1.3.
+     - serious
+     - Not built. The level at s8 on anticorrelates with Q8 and follows the kick, so a ramp-timed s8 alone would widen the spread.
+     - t8_ps and q8_fc at every corner and crossing, the crossing record's peak ratio.
+     - open (pending, swing_ratio)
+   * - P4-6
+     - A 48 um follower leaves 0.15 to 0.21 V on the sinks at the trough of a 165 mV pulse at ss, 1.08 V, -20 C.
+     - moderate
+     - 125 um followers, no switch under the sinks, the fixed MIM reduced by the followers' capacitance.
+     - sink_vmin_v at every corner and crossing, trim codes in the crossing record, the core's trim rows.
+     - covered
+   * - P4-7
+     - The architecture's energy goal at typ is 12.5 pJ, not 14.89 pJ.
+     - minor
+     - The 12.5 pJ goal belongs to the envelope half, with its shorter window.
+     - The energy bench at typ.
+     - 13.29 pJ at typ (envelope half still open)

@@ -181,3 +181,107 @@ The tank's common mode therefore still follows vdd, and the window for the swing
 A reworked out_buf reached 0.217 V across the sinks at slow and 0.502 V at fast (pulse bench, extracted core): follower gates coupled through 22 um MIM and biased at vdd through 11 kohm, 56 um followers, 2.0 mA sinks straight on the outputs, the window switched by a 160 um footer in their common source, and a 115 um gate on vb_buf that returns the sinks' channel charge. Without the last part the sinks' channel charge pulled vb_buf down 72 to 82 mV and the peak at slow fell to 128 mV.
 
 The follower gain fell from about 0.43 to 0.38, because the coupling passes 0.92 of the swing and the sinks carry 2.0 mA instead of 2.5 mA. On the kick bench at slow with iref 9 uA the smaller output peak fell from 152.3 to 134.2 mV with the new reference in place (signoff sim kick runs, extracted core), under the 150 mV of the swing rows, and at ff, 1.32 V and -20 C the pulse bench gave 157.3 mV. The sinks gain headroom only with a lower common mode from the rail, and the lost gain would need more tank load or more sink current, so the buffer stays as it was until the rail lands. The sink headroom (SD4) is on the pending list, and the pulse bench prints the lowest sink drain in the window (sink_vmin_v).
+
+## Centre-tap rail
+
+The tank's centre tap is fed from ct_rail, a regulated rail near 1.13 V at typ that does not follow vdd and is in dropout below about 1.15 V of supply. Its reference is an npn13G2 delta-Vbe core (1:8, 2.5 Mohm, about 20 nA a branch) whose PTAT current makes about 0.59 V across 6.6 Mohm. The amplifier compares that level with ct shifted down by one Vbe, so ct = Vbe + vpt holds within 1.11 to 1.20 V with no load over the process, passive and temperature grid at 1.2 and 1.32 V. The amplifier drives a PMOS diode with 2.5 Mohm at its source, and the 6 um pass follows it five to one. The pass reaches ct through 500 ohm, whose zero with about 40 pF on ct (four thick-oxide NMOS of 7.2 pF with nine MIM above) holds the phase margin at load. ct is discharged while en is low. The core and its reference stay on with en low (about 100 nA at typ, 265 nA at fast), and the iref range does not enter the rail.
+
+The pulse draws 0.5 to 0.9 pC from ct within about 1 ns, which the 40 pF supplies with about 25 mV of droop. The loop's bandwidth at idle is about 50 kHz, so the rail does not recover between pulses at 50 Mpulse/s: in 32 pulses it sags by up to 154 mV at ss, 1.2 V and is 48 to 55 mV below its idle level after the burst (scratch runs of the rail with a triangular 0.88 pC load every 20 ns). The pattern bench still gives 32 good pulses at every corner.
+
+Figures of the rail alone, schematic, `signoff sim` of rail_loop and rail_start on 2026-12-23 (design of commit a3a3968 and later, with the reference resistor at 2265 um):
+
+| Figure | typ | slow | fast | ss, 1.32 V, -20 C |
+|---|---|---|---|---|
+| ct with no load | 1.138 V | 1.080 V (dropout) | 1.189 V | 1.117 V |
+| ct at 45 uA | 1.076 V | 1.016 V (dropout) | 1.131 V | 1.061 V |
+| Worst phase margin, 0 to 45 uA | 67.2 deg | 53.9 deg at 1.2 V | 82.4 deg | 49.8 deg |
+| Distance from the final value 400 ns after en | 8.8 mV | 4.6 mV | 4.5 mV | 6.6 mV |
+
+At ss, 1.2 V, -20 C the rail is 1.053 V at 45 uA. The first cut of this rail set the reference resistor at 2245 um, which left that point at 1.049 V, under the 1.05 V of the band, so ct was raised by 5 mV.
+
+With the rail and the new buffer, the whole pulser draws 0.58, 0.32 and 1.90 uA idle with en high and 788 nA with en low at fast (energy and offcur benches, extracted core, `signoff sim` on 2026-12-23), against 2 uA and 1000 nA. The rail's own share is about 1.0 uA with en high and 265 nA with en low at fast, and the new buffer's window switch and the tail switches into the longer units leak about 210 nA more with en low at fast.
+
+Design failures on the way:
+- The MOS capacitors were first wired with their drain on ct and gate on vss, so only the MIM counted (about 11 pF). Droop read 75 to 94 mV a pulse and every margin and start-up figure of that period was wrong. The gates are now on ct, with 4 um channels so that the charge follows a 1 ns pulse.
+- Thin-oxide MOS capacitance would leak about 1.35 nA/um2 at ff, 85 C, about 3.6 uA for the rail, so thick oxide is used.
+- With the reference switched by en, the gate charge of its copy kicked the 20 nA core, and ct was still 25 mV high 1 us after en. The core and reference now stay on, and start-up goes through two stacked thick-oxide leakers from c2 to b1 (under 1 nA at ff, 85 C).
+- A soft start through vpt (an RC, or a sink stealing part of its current) left ct 10 to 60 mV short at 400 ns, because vpt sits behind 6.6 Mohm. Dropped.
+- A capacitor across the drive resistor gave margin but held the pass gate's large-signal swing to about 0.5 us, so start-up stalled. Removed.
+- A reference at the ct level with an NMOS pair put the pair in triode at 1.2 V. The npn level shift was kept. A pnp level shift was flatter with temperature but dropped the amplifier's common mode to 0.39 V at ss, -20 C.
+- Sensing ct at DC and the drive node above a few MHz removed the feed's drop, but the loop crossed 0 dB at 45 to 130 MHz with negative margin at idle. Dropped.
+- Overshoot sinks (a comparator on a tap of the reference resistor, a replica-current detector) formed a second loop or engaged too late, and were not needed once the 40 pF was real.
+- The first complete cut drew 2.10 uA at fast, because the PTAT bias grows about 2.4 times from typ to ff, 85 C. A 44-unit tail and a 4-unit bleed bring the whole pulser to 1.80 uA.
+
+Left open, with figures:
+- At 45 uA and 1.08 V the pass and the 500 ohm feed drop 66 mV, against about 30 mV in the plan.
+- Over the whole grid of process, passives, temperature and supply the rail spans 153 mV against the band's 150 mV (scratch DC runs of the first cut), and with ct raised by 5 mV the no-load level at ff, worst-case passives, 1.32 V, 85 C is 1.209 V, over the band's 1.20 V (rail_loop at that crossing, `signoff sim` on 2026-12-23). The tank node there stays within its limit (crossing record). The +0.45 mV/K slope of Vbe + vpt is the main part.
+- The PTAT bias spreads about six times from ss cold to ff hot, which ties the margin at ss to the idle current at fast and gives about 60 mV of load regulation from idle to 45 uA.
+
+The rail is not drawn, so every rail figure is from its schematic.
+
+## Bias good on a slow reference
+
+The first bias-good signal held ready until a weak pull-up had charged 31 fF after the copy on vb_dly tripped. With iref ramping from 0 to 10 uA over 1 us, ready rose at 8.1 uA at slow with vb_dly 34 mV low and the first pulse was 125 mV (design review R4-2). At wake-up from en the delay did nothing either, because vb_dly starts at vdd, so sense is already low when en rises.
+
+The missing-iref check (the copy on vb_dly and its pull-up) is kept, and ready now waits on two more parts:
+- A timer: settle is charged by a copy of vb_buf, 24 devices in series at the reference's finger width (0.40 uA at every corner), mirrored into a PMOS gate capacitance. The copy only conducts once the lines are near their final value, so the timer waits for them and then runs about 0.2 us. It is cleared while en is low and cut once ready is high.
+- A rate hold: 0.73 pF from vb_tail feeds a diode, and a mirror at twice the diode holds settle low while vb_tail rises faster than about 0.09 mV/ns (the end of a 1 us ramp rises at 0.14 to 0.21 mV/ns). It is armed only when sense rises after en has been high for 0.2 us, which a ramp from zero and a missing iref do and the short dip of vb_dly after en does not, and ready disarms it. Disarmed, the capacitor floats and takes no charge from vb_tail at wake-up.
+
+Figures (`signoff sim` of noiref and iramp on 2026-12-23, extracted core):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| iref return to ready (noiref) | 296 ns | 303 ns | 284 ns |
+| Lines against settled when ready rises (noiref) | -6.4 mV | -7.0 mV | -6.1 mV |
+| iref when ready rises in a 1 us ramp (iramp) | 10 uA | 10 uA | 10 uA |
+| First pulse of the ramp (iramp) | 197.7 mV | 187.4 mV | 233.5 mV |
+
+The lines reach 5 mV of their settled values only about 489 ns after en at slow with iref 9 uA, so a 5 mV aim and a first trigger 0.5 us after en cannot both hold with mismatch. ready rises with the lines 6 to 8 mV low after en (13 mV at ss, 1.08 V, 85 C), 254 to 437 ns after en at 10 uA, and at most 494 ns after en over 22 mismatch samples at slow with 9 uA (scratch runs). After a ramp the hold lets go 0.75 to 1.06 us after iref reaches 99% of its value. With iref static at 6 uA, ready still rises and a weak pulse fires (81 mV at slow, 128 mV at fast, kick bench).
+
+Design failures on the way:
+- A rate detector with its capacitor straight on vb_tail (0.4 pF) slowed the lines' settling at slow by 60 ns and held ready 150 ns late. The capacitor now floats until armed.
+- A rate detector built as a feedback loop was slow and limited by mismatch at tens of nA. Dropped.
+- A sink with its gate on vb_buf put 70 fF on the line and cost 15 ns. Removed.
+- A MIM timer made slow and fast differ by 1.8 times. Gate capacitance and a copy matched to the reference's fingers track the lines instead.
+- Always armed, the hold's release (0.5 to 1.3 us) broke the 0.5 us wake-up, and armed at once it caught the dip of vb_dly after en at typ. Arming waits 0.2 us after en.
+- A weak keeper on settle made ready chatter as it rose. The keeper is 0.15/2 um.
+- At fast, long devices leak more than minimum ones with en low, so the latch keeper and the settleb inverter are minimum devices, and the long pull-up of the arming age has its own well (5 nA at fast otherwise).
+- The operating point failed with iref at zero and in one mismatch sample. tbias is parked at vdd, and the iramp deck sets a nodeset on iref.
+
+## Output buffer on a switched common drain
+
+The window now switches the followers' common drain through a 100/0.2 um PMOS, and the sinks sit straight on the outputs, so no switch drop comes off their headroom. The common drain carries no differential current. The followers are 125 um, which puts the output level at 0.36 V at slow and adds about 60 fF to each tank node, taken out of the fixed MIM (8.7 to 5.8 um square). Each sink is 240 fingers of 0.27/0.3 um, the finger of the reference stack, which holds the sink current and with it the follower gain over process and temperature. The port list is unchanged.
+
+With the rail in place the follower gain is 0.450 at typ, 0.427 at slow (-5.2%) and 0.459 at fast (+2.0%), and the sinks keep 0.24 V at slow and 0.35 V at typ while the output envelope is above 10% of its peak (pulse bench, `signoff sim` on 2026-12-23, extracted core). The old buffer on the same rail gave 0.344 to 0.410 and 0.06 to 0.17 V. At ss, 1.08 V, 85 C with iref 9 uA the gain is 0.421 (-6.5%), so the 5% aim is missed at the slow end, where the 2.2 mA sinks begin to compress a 240 mV output.
+
+Design failures on the way:
+- With the sinks on the outputs, their drains step from vss to the output level as the window opens and pushed gate charge into vb_buf, which rose 38 mV and raised the sink current by 25%. A 47 fF MIM from the switch's gate, which falls at the same moment, takes the charge back (vb_buf within 7 mV during the pulse).
+- A fixed MIM of 5.5 um moved slow's trim from code 2 to 3, whose lossier trim bits cost 14% of the swing at ss, 85 C. The MIM is 5.8 um.
+- With a 4 um pull-down the window switch turned on 320 ps after win at ss, 85 C, after the kick, and the swing fell about 10%. It is 16 um. A three-stage driver was slower still, because win's own edge is about 250 ps there.
+- The first version drew 15.64 pJ a pulse. The 240-finger sinks and a faster closing edge bring it to 14.68 pJ with the centre tap on vdd and 13.29 pJ with the rail.
+- An l=0.13 window switch put the off current at 917 nA. At l=0.2 it leaks a quarter as much.
+- core_tune measured the tank with the window closed, where the 125 um followers sit in triode with a much larger gate capacitance than in a pulse. It now runs the buffer as in a pulse, with the window open, the sinks biased from bias_gen and the antenna load.
+
+## Tail units of reference fingers
+
+Each tail unit is eighteen 0.27/0.3 um fingers, the finger of the reference stack, because in DC sweeps against the stack only that geometry tracked (1.05 to 1.09 spread at a fixed drain, against 1.13 to 1.9 for other lengths and finger widths). The unit drains step up as the switches close and lifted vb_tail by 15 mV (+10% unit current) during s8, so an inverted copy of each switch gate takes the charge back through a small MIM (tail kick cancel in env_gen).
+
+The unit current is 172.5 uA at typ, 157.5 uA at slow (-8.7%) and 188.8 uA at fast (+9.4%), and 140.9 uA at ss, 1.08 V, 85 C with iref 9 uA (pulse bench, `signoff sim` on 2026-12-23). The remaining spread comes from the unit drain, which follows cs (0.16 V on the plateau of s8 at slow against 0.26 V at fast), because the step switch with its gate at vdd is in triode below cs of about 0.5 V (design review P4-4). A cascode on a bias that tracks the threshold would close it, and the step drivers that would carry it lie outside this change. Doubling the step switches to cut their drop shortened t8 from 185 to 120 ps with the drivers unchanged and pushed t90 at ss, 85 C to 1.002 ns, so it was reverted. A stacked unit was tried and dropped (four times the gate area, a larger kick into vb_tail). Its middle node was first named s8b, like the decoder's node, and the operating point came up with every step on.
+
+The top step's length t8 is still set by gates (113 to 202 ps over the corners and rows) and is not controlled (design review P4-5). Nine scratch points give a tank peak of about 135 mV + 1.57 times the level at s8 on + 0.41 mV/fC times Q8, and Q8 falls as the level at s8 on rises, so holding Q8 alone would widen the spread of the peak. The level at s8 on follows the kick, which still follows vdd.
+
+## Sink and unit readings
+
+The pulse bench's sink_vmin_v took every sample with win above vdd/2 and so read the window's closing edge (0.3 mV at slow) instead of the 0.08 to 0.12 V the sinks held during the pulse (design review R4-4). It now reads the sinks only while the output envelope is above 10% of its peak and the window is open. The unit drain of the top step was first read over the whole step and found the dip as its switch turns on (0.06 to 0.09 V), so it is now read while the s8 current is above 90% of its peak.
+
+## Kick from references, second attempt
+
+The kick devices' sources were put on a 95 um mirror device on vb_tail, so that the kick current would follow the reference (scratch whole-pulser runs, schematic core, 2026-12-23). The output peak fell at every point, from 170 to 155 mV at ff, 1.08 V, -20 C, and the ratio of the largest to the smallest peak over six points grew from 1.73 to 1.82, because the mirror current is lowest exactly where the peak is lowest. The kick is left on vdd. With the first attempt (a kick header on the rail, centre-tap rail above), two attempts are recorded.
+
+## Operating point of the rail's core
+
+With the rail in the pulser, the operating point failed at ss, 1.32 V, -20 C with iref 11 uA and in one of thirty mismatch samples at slow (dynamic and true gmin stepping and source stepping all failed, ngspice naming the rail's npn13G2 diode). The core runs at about 20 nA through 2.5 and 6.6 Mohm, and at -20 C the Newton steps near its zero-current state found no conductance to follow. First the HBTs' self-heating was switched off (its thermal node stalled the slow model bench), which was not enough, and a nodeset on the core's nodes worked at 1.08 V but not at 1.32 V. The sign-off options first added 1 Tohm from every node to ground (rshunt). A clean-clone CI run of that design then failed once more, at typ in mismatch sample 6 of the kick bench, and `make crossings` failed at ss, worst-case passives, 1.32 V, -20 C, ngspice again naming the rail's npn13G2 diode; without the shunt sample 6 converged and the other cases failed. Over those failing decks and thirty more mismatch decks (samples 1 to 10 at typ, slow and fast, the transient's operating point only), 100 Gohm (rshunt=1e11) converged in every one, and it is now the sign-off option. It draws at most 12 pA a node at 1.2 V, a few nA over the whole pulser, which adds to the idle and off currents, the side where it costs margin. The remedy is numerical and has been tried on the decks named here only; a circuit change that gives the core's zero-current state some conductance of its own has not been tried.
+
+## Pattern bench with the rail
+
+The pattern bench took 509 s at typ alone on an idle machine with the rail, the new bias-good parts and the new buffer in the pulser, against 442 s for the design before them on the same machine the same day (`signoff sim pattern --corner typ`, 2026-12-23). The run takes 4% fewer time points (61,608 against 64,468), but each point evaluates 447 MOS devices and three HBTs instead of 364 MOS devices, 23% more. About 95% of the points fall in the 32 pulses. A truncation tolerance of 3 and the KLU solver option changed neither the points nor the time by more than 5%, and a 1 ns maximum step stopped the Icarus co-simulation on a time reversal.
