@@ -14,9 +14,19 @@ xq2 c2 b1 e2 vss npn13G2 Nx=8 selft=0  ; 8:1 gives a delta-Vbe of 54 mV at 27 C
 xr1 e2 vss vss rhigh w=0.5u l=837u  ; 2.5 Mohm, about 20 nA a branch at typ
 xpa c2 c2 vdd vdd sg13_lv_pmos w=0.5u l=4u  ; unit of every copy, long for the Early effect across supply
 xpb b1 c2 vdd vdd sg13_lv_pmos w=0.5u l=4u  ; unit
-xsuk1 vdd c2 suk vss sg13_hv_nmos w=0.15u l=5u  ; start-up, thick oxide and stacked so it leaks under 1 nA into b1 at ff, 85 C
-xsuk2 suk c2 b1 vss sg13_hv_nmos w=0.15u l=5u  ; as xsuk1
 xc2 vdd c2 cap_cmim w=12u l=12u  ; 0.2 pF, holds c2 against the en edges
+
+* START-UP
+* A unit copy of the core pulls sug to vdd once the core runs, against the
+* off-state leak of xsud, which holds sug low while the core carries no current.
+* sug low turns xsui on, which lifts b1 until the core runs. A start-up gated
+* by c2 against b1 alone cannot tell the states apart over supply: the two
+* stacked thick-oxide devices that stood here gave pA at -20 C, so the core
+* stayed off from a power-up and the operating point had a second, near-zero
+* solution.
+xsuc sug c2 vdd vdd sg13_lv_pmos w=0.5u l=4u  ; unit copy, about 20 nA once the core runs
+xsud sug vss vss vss sg13_lv_nmos w=1u l=0.13u  ; gate at vss: its leak beats the copy's off-state current at ss, -20 C and is far under 20 nA at ff, 85 C
+xsui b1 sug vdd vdd sg13_lv_pmos w=0.15u l=2u  ; injects into b1 with sug low, pA with sug at vdd
 
 * REFERENCE
 xpc vpt c2 vdd vdd sg13_lv_pmos w=2u l=4u ng=4  ; four units, about 80 nA at typ

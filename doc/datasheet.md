@@ -17,7 +17,9 @@ These are the extremes over the typ, slow and fast corners, from the full sign-o
 ## Block diagram
 
 ```
-                                                      tank_ind: 2.0 nH, Q 10, centre tap fed from vdd
+                  ct_rail: delta-Vbe reference, amplifier, pass, 40 pF ──── ct ────┐
+                  (en discharges ct, en high charges it to about 1.13 V)          │
+                                                      tank_ind: 2.0 nH, Q 10, centre tap on ct
                                                             │              │
  pol ───────────► kick_drv ──────────── kp, kn ──────► ┌──── tp ─────────── tn ────┐
  trig ──┬───────► latch closed by trig,                │ pulser_core (drawn)       │
@@ -27,11 +29,11 @@ These are the extremes over the typ, slow and fast corners, from the full sign-o
                   run flip-flop, 4-tap starved         └──── tp ─────────── tn ────┘
                   delay line, tail steps 1, 2, 4, 8         │              │
                        ▲ vb_tail, vb_dly   │ win            ▼              ▼
- en ────────────► bias_gen ────────────────┼─ vb_buf ──► out_buf: NMOS followers, ──► outp, outn
- iref ──────────► stacked reference,       └───────────► sinks switched by win         100 ohm
-                  mirrors gated by en, bias good: ready to env_gen and kick_drv
+ en ────────────► bias_gen ────────────────┼─ vb_buf ──► out_buf: NMOS followers on a ──► outp, outn
+ iref ──────────► stacked reference,       └───────────► drain switched by win,           100 ohm
+                  mirrors gated by en, bias good:         sinks of reference fingers
+                  ready to env_gen and kick_drv
 ```
-
 The design holds no feedback amplifier and no self-biased block. Every bias line comes from the external iref through a mirror in bias_gen, and en low gates that mirror off. The reference is a stack of six unit devices (2.9 um2), which holds the sigma of each mirrored current to 2.7 to 4.8% (30 kit mismatch samples a corner, schematic). A small copy of iref on vb_dly against a weak pull-up makes a bias-good signal, and ready (en and bias good) arms the trigger and the kick. With iref missing, or below about 3 uA, no trigger fires and nothing stays latched, and once iref returns the first trigger fires after the lines have settled (about 250 ns at typ and fast, 400 ns at slow). These figures are from runs of bias_gen and of the noiref deck outside the sign-off, schematic with the extracted core (design notes, reference and bias good). The only block that must start up by itself is the LC oscillator, and it does so in every pulse. The kick leaves a ring of at least 107 mV on the tank (kick bench, ten mismatch samples at slow), and the cross pair then grows it to its peak. The figure below shows that growth at each corner (pulse bench). The tank envelope rises at the kick, grows as the tail steps engage and decays after they are released, and the output reaches 90% of its peak envelope within 0.52 to 0.94 ns of the trigger. Both figures are from the sign-off run of commit 277bdae, extracted core.
 
 ![tank start-up](startup_corners.png)

@@ -280,7 +280,7 @@ The kick devices' sources were put on a 95 um mirror device on vb_tail, so that 
 
 ## Operating point of the rail's core
 
-With the rail in the pulser, the operating point failed at ss, 1.32 V, -20 C with iref 11 uA and in one of thirty mismatch samples at slow (dynamic and true gmin stepping and source stepping all failed, ngspice naming the rail's npn13G2 diode). The core runs at about 20 nA through 2.5 and 6.6 Mohm, and at -20 C the Newton steps near its zero-current state found no conductance to follow. First the HBTs' self-heating was switched off (its thermal node stalled the slow model bench), which was not enough, and a nodeset on the core's nodes worked at 1.08 V but not at 1.32 V. The sign-off options first added 1 Tohm from every node to ground (rshunt). A clean-clone CI run of that design then failed once more, at typ in mismatch sample 6 of the kick bench, and `make crossings` failed at ss, worst-case passives, 1.32 V, -20 C, ngspice again naming the rail's npn13G2 diode; without the shunt sample 6 converged and the other cases failed. Over those failing decks and thirty more mismatch decks (samples 1 to 10 at typ, slow and fast, the transient's operating point only), 100 Gohm (rshunt=1e11) converged in every one, and it is now the sign-off option. It draws at most 12 pA a node at 1.2 V, a few nA over the whole pulser, which adds to the idle and off currents, the side where it costs margin. The remedy is numerical and has been tried on the decks named here only; a circuit change that gives the core's zero-current state some conductance of its own has not been tried.
+With the rail in the pulser, the operating point failed at ss, 1.32 V, -20 C with iref 11 uA and in one of thirty mismatch samples at slow (dynamic and true gmin stepping and source stepping all failed, ngspice naming the rail's npn13G2 diode). The core runs at about 20 nA through 2.5 and 6.6 Mohm, and at -20 C the Newton steps near its zero-current state found no conductance to follow. First the HBTs' self-heating was switched off (its thermal node stalled the slow model bench), which was not enough, and a nodeset on the core's nodes worked at 1.08 V but not at 1.32 V. The sign-off options first added 1 Tohm from every node to ground (rshunt). A clean-clone CI run of that design then failed once more, at typ in mismatch sample 6 of the kick bench, and `make crossings` failed at ss, worst-case passives, 1.32 V, -20 C, ngspice again naming the rail's npn13G2 diode; without the shunt sample 6 converged and the other cases failed. Over those failing decks and thirty more mismatch decks (samples 1 to 10 at typ, slow and fast, the transient's operating point only), 100 Gohm (rshunt=1e11) converged in every one, and it is now the sign-off option. It draws at most 12 pA a node at 1.2 V, a few nA over the whole pulser, which adds to the idle and off currents, the side where it costs margin. That was not the cause. `make mismatch` on that option failed at slow in sample 19, a nodeset in place of the fixture's initial condition failed in 6 of 119 decks, a plain operating point in 2, and gmin, pivoting and KLU options each failed in another. A transient from zero (ngspice's optran, 20 us) then showed the cause: the rail stayed off, ct near 0.03 to 0.15 V, at every corner but ff, 85 C. The start-up, two stacked thick-oxide devices gated by c2 into b1, gave only pA at -20 C, so below a few pA the shunts and leaks took more than the core's gain of eight returned, and the core had a second, near-zero operating point, which the operating point's gmin and source stepping followed and then lost. A start-up gated by c2 against b1 cannot separate the states over supply in any size, because c2 follows vdd and b1 follows vss: its on-state gate drive at ff, 85 C, 1.32 V (0.55 V) exceeds its off-state drive at ss, -20 C, 1.08 V (about 0.45 V). The new start-up compares currents instead: a unit copy of the core pulls sug to vdd against the off-state leak of a 1/0.13 um NMOS with its gate at vss, and sug low turns on a 0.15/2 um PMOS into b1. From zero the rail now starts at all eight points tried (tt at 27 and -20 C, ss and ff at both supply ends and -20 and 85 C), with and without the shunt, and the operating point and ct are unchanged within 1 mV; with its gate at vss over 0.5/0.5 um the pull-down lost to the copy's leak at ss, -20 C (scratch runs of ct_rail alone). The injector carries under 0.1 nA with the core on. Over the same 119 decks (every mismatch sample of the kick bench at typ, slow and fast and every crossing deck of the pulse and kick benches, the transient's operating point only) the operating point then converged in every one with the fixture's initial condition and 100 Gohm shunts.
 
 ## Pattern bench with the rail
 
