@@ -356,7 +356,7 @@ The landing of the reference and the bias-good signal was reviewed from its CI r
      - A static iref of 8 uA gave 140 mV at slow with ready high.
      - moderate
      - The datasheet states the pulse outside 9 to 11 uA. The peak still follows iref, so a weak pulse fires at 6 uA.
-     - Kick bench at 6 uA (81.2 mV at slow, 127.5 mV at fast), stated in the datasheet.
+     - Kick bench at 6 uA on the final design (smaller peak 124.7 mV at slow, 155.8 mV at fast, `signoff sim kick --at iref=6e-6`), stated in the datasheet.
      - stated; not fixed (pending, iref_below_range)
    * - R4-4
      - sink_vmin_v read the window's closing edge, not the sinks during the pulse.
@@ -375,7 +375,7 @@ The landing of the reference and the bias-good signal was reviewed from its CI r
      - serious
      - Sinks on the outputs, followers on a switched common drain, sinks of reference fingers.
      - The pulse bench prints follower_gain and sink_vmin_v at every corner and crossing.
-     - sinks covered (0.24 V at slow); gain -5.2% at slow and -6.5% at ss, 85 C, iref 9 uA against 5% (pending, follower_gain_spread)
+     - sinks covered (0.24 V at slow); gain -5.5% at slow and -6.9% at ss, -20 C, iref 9 uA against 5% (crossing record) (pending, follower_gain_spread)
    * - P3-2
      - With the centre tap on vdd the window for A was 53 to 69 mV.
      - serious

@@ -1,21 +1,20 @@
 # LC pulse oscillator for impulse radio (IHP SG13G2)
 
-This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio sensor node. An LC tank sets the carrier, so the centre frequency follows the tank rather than inverter delays, and a three-bit capacitor bank trims it once per process corner. A trigger edge starts an NMOS cross-coupled oscillator from a known state. A four-step binary-weighted tail current shapes a Gaussian-like envelope, and a kick on one tank node, chosen by the polarity bit latched at the trigger, sets the phase. Source followers carry the tank to a 100 ohm differential antenna. Between pulses only the bias mirror conducts, and with the enable low nothing does.
+This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio sensor node. An LC tank sets the carrier, so the centre frequency follows the tank rather than inverter delays, and a three-bit capacitor bank trims it once per process corner. A trigger edge starts an NMOS cross-coupled oscillator from a known state. A four-step binary-weighted tail current shapes a Gaussian-like envelope, and a kick on one tank node, chosen by the polarity bit latched at the trigger, sets the phase. The tank's centre tap sits on its own regulated rail near 1.13 V, so the tank's common mode does not follow vdd. Source followers carry the tank to a 100 ohm differential antenna. Between pulses only the bias mirror and the rail's reference and amplifier conduct, and with the enable low only the rail's 20 nA reference core does.
 
 ```
- trig ──┬────────────► kick_drv ──kp,kn──┐        tank_ind (2.0 nH diff, Q 10, ct fed from vdd)
- pol ───┼────────────►  (pol latch,      │           │            │
-        │                one-shot)       │  ┌────────tp──────────tn────────┐
-        │                   ▲ d2         └──┤  pulser_core                 │
-        └──► env_gen ───────┘          cs ──┤  cross pair, 3-bit trim bank ├── trim2..0
-             (run flip-flop, 4-tap         │  fixed MIM, kick pair        │
+ trig ──┬────────────► kick_drv ──kp,kn──┐        tank_ind (2.0 nH diff, Q 10, centre tap on ct)
+ pol ───┼────────────►  (pol latch,      │           │            │        ▲ ct
+        │                one-shot)       │  ┌────────tp──────────tn────────┐ │
+        │                   ▲ d2         └──┤  pulser_core                 │ ct_rail (delta-Vbe
+        └──► env_gen ───────┘          cs ──┤  cross pair, 3-bit trim bank ├── trim2..0   reference, amplifier,
+             (run flip-flop, 4-tap         │  fixed MIM, kick pair        │             pass, 40 pF; en)
               starved delay line,          └────────tp──────────tn────────┘
               1-2-4-8 tail steps)                   │            │
- en ──► bias_gen ── vb_tail, vb_buf, vb_dly ──► out_buf (followers, switched sinks) ──► outp, outn ──[100 ohm]
- iref ─┘  (stacked reference,  win (from env_gen) ──┘
+ en ──► bias_gen ── vb_tail, vb_buf, vb_dly ──► out_buf (followers on a switched drain, ──► outp, outn ──[100 ohm]
+ iref ─┘  (stacked reference,  win (from env_gen) ──┘   sinks of reference fingers)
            bias good: ready arms env_gen and kick_drv)
 ```
-
 ## Results
 
 The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The figures come from a full `signoff run signoff/pulser.toml` of commit 277bdae on 2026-12-22 on an 8-core machine, which ended SIGNOFF PASS with all 41 rows met and every planted fault caught. Later commits change documents, the pending list and the crossing script only. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` at commit 87c730e, whose circuits are those of 277bdae), and the margin column the distance from the limit at the worst corner, crossing or mismatch sample.
@@ -101,11 +100,12 @@ The pattern bench's time-out is 20 minutes. It stays within a third of that only
 | Block | File | Contents |
 |---|---|---|
 | pulser_core | circuits/pulser_core.spice | cross-coupled pair, fixed MIM, 3-bit trim bank, kick pair |
-| tank_ind | circuits/tank_ind.spice | lumped 2.0 nH differential inductor, 10 ohm loss, centre tap fed through a 25 ohm rsil |
-| env_gen | circuits/env_gen.spice | run flip-flop, starved delay line, step decoder, tail steps, buffer window |
+| tank_ind | circuits/tank_ind.spice | lumped 2.0 nH differential inductor, 10 ohm loss, centre tap fed from ct through a 25 ohm rsil |
+| ct_rail | circuits/ct_rail.spice | centre-tap rail: delta-Vbe reference on npn13G2 with a current-comparing start-up, error amplifier, PMOS pass, 40 pF on ct, discharged with en low |
+| env_gen | circuits/env_gen.spice | run flip-flop, starved delay line, step decoder, tail steps of reference-finger units with gate-charge cancel, buffer window |
 | kick_drv | circuits/kick_drv.spice | polarity latch closed by trig, filtered side select, one-shot from tap d2 |
-| bias_gen | circuits/bias_gen.spice | stacked reference on iref (2.9 um2), gated and decoupled bias lines, bias-good detector on vb_dly that makes ready |
-| out_buf | circuits/out_buf.spice | NMOS followers with windowed mirror sinks |
+| bias_gen | circuits/bias_gen.spice | stacked reference on iref (2.9 um2), gated and decoupled bias lines, bias-good detector on vb_dly, a delay timed by a copy of vb_buf and a hold while vb_tail still rises, which together make ready |
+| out_buf | circuits/out_buf.spice | 125 um NMOS followers whose common drain a PMOS header switches with win, sinks of reference fingers, a 47 fF cancel of the header's gate charge |
 | pulser | circuits/pulser.spice | top level, wiring and the estimated loads of the routes outside the core |
 | pulse_seq | rtl/pulse_seq.sv | sequencer: en, warm-up, trig at a selectable rate, pol from PRBS-7 or a handshake |
 | model | model/pulser_model.py | tank resonance, trim choice, envelope, polarity estimate and average power |
@@ -127,12 +127,15 @@ Devices are sized from gm/ID tables that `make gmid` generates into build/gmid/ 
 
 | Bench | Kind | Figures |
 |---|---|---|
-| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns, tank_vmax_v, latency_ns (trigger to 50% of the output envelope), sink_vmin_v (lowest sink drain while the window is open) |
+| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns, tank_vmax_v, latency_ns (trigger to 50% of the output envelope), sink_vmin_v (lowest sink drain while the output envelope is above 10% of its peak), follower_gain, unit_ua, t8_ps, q8_fc (tail charge while the top step is on), level_s8_mv, unit_drain_min_v |
 | energy | deck, benches/energy.sp | energy_pj, idle_ua, settled_ua |
 | offcur | deck, benches/offcur.sp | i_off_na, spurious_mv |
 | pattern | deck and post script, pulse_seq in Icarus through d_cosim (rtl build from `make rtl`) | pulses, polarity_errors, pulses_good, vpk_min_mv, residual_pct, ringdown_ns |
 | kick | deck and post script, ten mismatch samples at typ, slow and fast, and iref 9 and 11 uA | polarity_errors, kick_mv, vpk_min_mv, tank_vmax_v |
-| noiref | deck and post script, iref removed, a trigger, iref restored, a trigger after the 0.5 us wake-up | untriggered, triggered, vpk_mv |
+| noiref | deck and post script, iref removed, a trigger, iref restored, a trigger after the 0.5 us wake-up | untriggered, triggered, vpk_mv, ready_delay_ns, line_error_mv |
+| iramp | deck and post script, iref ramped from 0 to 10 uA over 1 us, a trigger every 100 ns | first_vpk_mv, polarity_errors, untriggered, ready_iref_ua |
+| rail_loop | deck, benches/rail_loop.sp, the rail's loop broken at the amplifier, at idle, 22 uA and 45 uA | pm_min_deg and the margin and unity-gain frequency at each load, ct_idle_v, ct_mid_v, ct_load_v |
+| rail_start | deck, benches/rail_start.sp, en raised on a discharged rail | ct_v (400 ns after en), ct_final_v, settle_error_mv, overshoot_mv, ct_load_v, headroom_mv |
 | wakeup | deck and post script, first pulse 0.5 us after en rises from the off state | vpk_mv, polarity_errors, wait_ns, vb_tail_error_mv, vb_buf_error_mv, vb_dly_error_mv |
 | polsweep | deck and post script, pol edge swept across the capture point at slow | kick_faults, window_errors, kick_gate_min_mv, kick_gate_other_max_mv, out_min_mv, ring_min_mv |
 | pins | deck, benches/pins.sp, AC at the idle operating point | cin_trig_ff, cin_pol_ff, cin_en_ff |

@@ -34,7 +34,7 @@ These are the extremes over the typ, slow and fast corners, from the full sign-o
                   mirrors gated by en, bias good:         sinks of reference fingers
                   ready to env_gen and kick_drv
 ```
-The design holds no feedback amplifier and no self-biased block. Every bias line comes from the external iref through a mirror in bias_gen, and en low gates that mirror off. The reference is a stack of six unit devices (2.9 um2), which holds the sigma of each mirrored current to 2.7 to 4.8% (30 kit mismatch samples a corner, schematic). A small copy of iref on vb_dly against a weak pull-up makes a bias-good signal, and ready (en and bias good) arms the trigger and the kick. With iref missing, or below about 3 uA, no trigger fires and nothing stays latched, and once iref returns the first trigger fires after the lines have settled (about 250 ns at typ and fast, 400 ns at slow). These figures are from runs of bias_gen and of the noiref deck outside the sign-off, schematic with the extracted core (design notes, reference and bias good). The only block that must start up by itself is the LC oscillator, and it does so in every pulse. The kick leaves a ring of at least 107 mV on the tank (kick bench, ten mismatch samples at slow), and the cross pair then grows it to its peak. The figure below shows that growth at each corner (pulse bench). The tank envelope rises at the kick, grows as the tail steps engage and decays after they are released, and the output reaches 90% of its peak envelope within 0.52 to 0.94 ns of the trigger. Both figures are from the sign-off run of commit 277bdae, extracted core.
+The tank's centre tap sits on ct_rail, a regulated rail near 1.13 V that does not follow vdd (in dropout below about 1.15 V of supply). Its reference is a delta-Vbe core on npn13G2 at about 20 nA a branch, which stays on with en low and starts from a power-up through a start-up that compares a copy of the core's current with a leak; its amplifier and pass are gated by en, and en low discharges the 40 pF on ct, which then charges within 10 mV of its final value 400 ns after en rises. Every other bias line comes from the external iref through a mirror in bias_gen, and en low gates that mirror off. The reference is a stack of six unit devices (2.9 um2), which holds the sigma of each mirrored current to 2.7 to 4.8% (30 kit mismatch samples a corner, schematic). A small copy of iref on vb_dly against a weak pull-up detects a missing iref, a delay timed by a copy of vb_buf waits for the lines to settle, and a hold keeps ready low while vb_tail still rises after iref was missing; ready (en and these) arms the trigger and the kick. With iref missing no trigger fires and nothing stays latched, and when iref ramps from 0 to 10 uA over 1 us, ready rises only once iref has reached 10 uA (iramp bench). The only block other than the rail's core that must start up by itself is the LC oscillator, and it does so in every pulse. The kick leaves a ring on the tank, and the cross pair then grows it to its peak. The figure below shows that growth at each corner (pulse bench). The tank envelope rises at the kick, grows as the tail steps engage and decays after they are released.
 
 ![tank start-up](startup_corners.png)
 
@@ -49,6 +49,8 @@ The design holds no feedback amplifier and no self-biased block. Every bias line
 | iref | input | 10 uA reference current (9 to 11 uA), sunk into the pin and returned to vss | |
 | outp, outn | output | differential pulse into a 100 ohm antenna | |
 | vdd, vss | supply | 1.08 to 1.32 V | |
+
+iref outside 9 to 11 uA is outside the operating conditions, and the pulse follows it: every tail and buffer current scales with iref, and ready does not refuse a low iref. With iref at 6 uA the smaller peak of a kicked pulse pair is 124.7 mV at slow and 155.8 mV at fast, and at 13 uA it is 259.7 and 265.9 mV with the highest tank node at 1.417 V (kick bench at trim code 3, `signoff sim kick --at iref=...` on 2026-12-23, extracted core). Below about 3 uA the missing-iref detector holds ready low and no trigger fires. After iref returns, ready rises 290 to 307 ns later in the noiref bench at typ, slow and fast (ready_delay_ns, `signoff sim noiref` on 2026-12-23), and 431 ns later in the worst case run, at slow with en toggled while iref was missing (scratch run); the first trigger after iref returns should therefore wait at least 0.5 us, as after en.
 
 The input capacitance is Im(I)/(2 pi f V) of a 100 MHz AC source on the pin alone, at the idle operating point with en high, trig low and pol high (pins bench, extracted core, sign-off run of commit 277bdae).
 

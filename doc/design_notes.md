@@ -236,7 +236,7 @@ Figures (`signoff sim` of noiref and iramp on 2026-12-23, extracted core):
 | iref when ready rises in a 1 us ramp (iramp) | 10 uA | 10 uA | 10 uA |
 | First pulse of the ramp (iramp) | 197.7 mV | 187.4 mV | 233.5 mV |
 
-The lines reach 5 mV of their settled values only about 489 ns after en at slow with iref 9 uA, so a 5 mV aim and a first trigger 0.5 us after en cannot both hold with mismatch. ready rises with the lines 6 to 8 mV low after en (13 mV at ss, 1.08 V, 85 C), 254 to 437 ns after en at 10 uA, and at most 494 ns after en over 22 mismatch samples at slow with 9 uA (scratch runs). After a ramp the hold lets go 0.75 to 1.06 us after iref reaches 99% of its value. With iref static at 6 uA, ready still rises and a weak pulse fires (81 mV at slow, 128 mV at fast, kick bench).
+The lines reach 5 mV of their settled values only about 489 ns after en at slow with iref 9 uA, so a 5 mV aim and a first trigger 0.5 us after en cannot both hold with mismatch. ready rises with the lines 6 to 8 mV low after en (13 mV at ss, 1.08 V, 85 C), 254 to 437 ns after en at 10 uA, and at most 494 ns after en over 22 mismatch samples at slow with 9 uA (scratch runs). After a ramp the hold lets go 0.75 to 1.06 us after iref reaches 99% of its value. With iref static at 6 uA, ready still rises and a weak pulse fires (81 mV at slow, 128 mV at fast, kick bench, before the rail was in the pulser; with the rail, 124.7 mV at slow and 155.8 mV at fast, `signoff sim kick --at iref=6e-6` on 2026-12-23).
 
 Design failures on the way:
 - A rate detector with its capacitor straight on vb_tail (0.4 pF) slowed the lines' settling at slow by 60 ns and held ready 150 ns late. The capacitor now floats until armed.
