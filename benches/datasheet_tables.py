@@ -77,7 +77,14 @@ def bench_source(run, bench):
     cells = sorted(Path(run, "spec", bench).glob("*/cells.spice"))
     if not cells:
         return ""
-    return " and ".join(sorted({core_source(path.read_text(errors="replace")) for path in cells}))
+    return " and ".join(sorted({cells_source(path.read_text(errors="replace")) for path in cells}))
+
+
+def cells_source(text):
+    """The core's source, or "schematic" for a bench of a block that holds no core (ct_rail)."""
+    if not any(line.split()[:2] == [".subckt", "pulser_core"] for line in text.splitlines()):
+        return "schematic"
+    return core_source(text)
 
 
 def number(value):

@@ -345,7 +345,7 @@ The landing of the reference and the bias-good signal was reviewed from its CI r
      - serious
      - The centre tap on a rail, the follower gain held, the units of the reference's fingers and the amplitude set for margin. Q8 itself is not controlled (P4-5).
      - The pulse bench prints unit_ua, t8_ps, q8_fc and level_s8_mv. Row vpk_fast_low_cold. The crossing record's peak ratio.
-     - row covered (249.1 mV); the ratio goal of 1.3 is not met (pending, swing_ratio)
+     - row covered (249.0 mV in the crossing record); the ratio goal of 1.3 is not met, 1.57 (pending, swing_ratio)
    * - R4-2
      - A 0 to 10 uA iref ramp over 1 us raised ready at 8.1 uA at slow and the first pulse was 125.3 mV.
      - serious
@@ -417,7 +417,7 @@ The landing of the reference and the bias-good signal was reviewed from its CI r
      - serious
      - A delta-Vbe reference on npn13G2, ct = Vbe + a PTAT level.
      - Rows rail_level_idle, rail_level_load and their slow rows.
-     - covered at the corners; at two passive crossings the band is missed by 1 to 7 mV (pending, rail_band_crossings)
+     - covered at the corners; 1.209 V at ff, worst-case passives, 1.32 V, 85 C and up to 1.271 V over thirty mismatch samples at fast miss the 1.20 V band (pending, rail_band_crossings)
    * - P4-2
      - Charging 40 pF at 150 uA takes 293 to 407 ns, the pass cannot sink, and a 10 mV overshoot drains only after 800 ns.
      - serious

@@ -1,15 +1,10 @@
-import importlib.util
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pulsemeas.waveform import WaveformError
+from post_helpers import (assert_refuses_broken_records, grid, load_post, printed_figures, run_post_command,
+                          write_record)
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.08
 F0 = 8e9
 IREF = 10e-6
@@ -24,24 +19,10 @@ COLUMNS = ["time", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "vtank", "iref_a",
            "v(xdut.ready)", "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("post", ROOT / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 post = load_post()
 
 
 # RECORDS
-
-def grid(stop, fine=()):
-    """0.25 ns steps, with 1 ps steps for 12 ns from each time in fine, on a 0.1 ps lattice."""
-    parts = [np.arange(0, stop, 0.25e-9)] + [np.arange(start, start + 12e-9, 1e-12) for start in fine]
-    t = np.unique(np.round(np.concatenate(parts) / 1e-13).astype(np.int64)) * 1e-13
-    return t[t <= stop]
-
 
 def edge(t, at, width=50e-12):
     return np.clip((t - at) / width, 0, 1)
@@ -73,14 +54,11 @@ def record(pulses=((FIRED[0] + 0.5e-9, 0.19), (FIRED[1] + 0.5e-9, 0.2), (FIRED[2
 
 
 def write(folder, data, columns=COLUMNS):
-    np.savetxt(Path(folder, "iramp.txt"), data, fmt="%.12e", header=" ".join(columns), comments="")
-    Path(folder, "run.log").write_text("Initial Transient Solution\nNo. of Data Rows : 10\n")
+    write_record(folder, "iramp.txt", data, columns, "%.12e")
 
 
 def figures(capsys, folder):
-    post.iramp(folder, VDD)
-    out = capsys.readouterr().out
-    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    return printed_figures(capsys, lambda where: post.iramp(where, VDD), folder)
 
 
 # READY
@@ -184,35 +162,16 @@ def test_record_ending_in_a_window_fails(tmp_path):
 
 # BROKEN FILES
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(WaveformError):
-        post.iramp(tmp_path, VDD)
-
-
-def test_missing_column_fails(tmp_path):
-    write(tmp_path, np.delete(record(), COLUMNS.index("iref_a"), axis=1),
-          [name for name in COLUMNS if name != "iref_a"])
-    with pytest.raises(WaveformError):
-        post.iramp(tmp_path, VDD)
-
-
-def test_garbled_row_fails(tmp_path):
-    write(tmp_path, record())
-    path = tmp_path / "iramp.txt"
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveformError):
-        post.iramp(tmp_path, VDD)
+def test_broken_records_fail(tmp_path):
+    assert_refuses_broken_records(tmp_path, lambda folder: post.iramp(folder, VDD), write, record(),
+                                  COLUMNS, "iref_a", "iramp.txt")
 
 
 # COMMAND LINE
 
 def test_command_prints_the_figures(tmp_path):
     write(tmp_path, record())
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "iramp"],
-                          env=env, capture_output=True, text=True)
+    done = run_post_command("iramp", tmp_path, VDD)
     assert done.returncode == 0, done.stderr
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names == ["fired", "untriggered", "ready_iref_ua", "ready_delay_ns", "line_error_mv",

@@ -1,16 +1,11 @@
-import importlib.util
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from pulsemeas.bursts import bursts, sort_pulses
 from pulsemeas.waveform import WaveformError
+from post_helpers import grid, load_post, printed_figures, run_post_command, write_record
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.08
 F0 = 8e9
 FIRST = 100e-9
@@ -24,24 +19,10 @@ COLUMNS = ["time", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "iref_a", "v(iref)
            "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
 
 
-def load_post():
-    spec = importlib.util.spec_from_file_location("post", ROOT / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 post = load_post()
 
 
 # SIGNALS
-
-def grid(stop, fine=()):
-    """0.25 ns steps, with 1 ps steps for 12 ns from each time in fine."""
-    parts = [np.arange(0, stop, 0.25e-9)] + [np.arange(start, start + 12e-9, 1e-12) for start in fine]
-    t = np.unique(np.round(np.concatenate(parts) / 1e-13).astype(np.int64)) * 1e-13
-    return t[t <= stop]
-
 
 def burst(t, start, amplitude, negative=1.0, positive=1.0, length=2e-9):
     """Carrier under a flat-topped envelope, exactly amplitude at its crests, zero outside start to start + length."""
@@ -79,14 +60,11 @@ def record(pulses, triggers=(FIRST, SECOND), stop=SECOND + 12e-9, ready_back=REA
 
 
 def write(folder, data, columns=COLUMNS):
-    np.savetxt(Path(folder, "noiref.txt"), data, fmt="%.9e", header=" ".join(columns), comments="")
-    Path(folder, "run.log").write_text("Initial Transient Solution\nNo. of Data Rows : 10\n")
+    write_record(folder, "noiref.txt", data, columns, "%.9e")
 
 
 def figures(capsys, folder):
-    post.noiref(folder, VDD)
-    out = capsys.readouterr().out
-    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    return printed_figures(capsys, lambda where: post.noiref(where, VDD), folder)
 
 
 # BURSTS
@@ -284,9 +262,7 @@ def test_garbled_row_fails(tmp_path):
 
 def test_command_prints_the_figures(tmp_path):
     write(tmp_path, record([(SECOND + 0.5e-9, 0.19)]))
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "noiref"],
-                          env=env, capture_output=True, text=True)
+    done = run_post_command("noiref", tmp_path, VDD)
     assert done.returncode == 0, done.stderr
     assert done.stdout.splitlines()[:3] == ["untriggered = 0", "triggered = 1", "vpk_mv = 190"]
     assert [line.split(" = ")[0] for line in done.stdout.splitlines()[3:]] == ["ready_delay_ns", "line_error_mv"]

@@ -224,3 +224,10 @@ def test_table_replaces_only_its_section():
     assert tables.replace_section(text, "new") == f"intro\n{tables.BEGIN}\nnew\n{tables.END}\nrest\n"
     with pytest.raises(ValueError, match="markers"):
         tables.replace_section("intro\n", "new")
+
+
+def test_bench_without_the_core_is_schematic():
+    rail = "* The cells of bench rail_loop\n* ct_rail\n.subckt ct_rail en drive sense ct vdd vss\n.ends\n"
+    extracted = "* pulser_core, extracted by Magic\n.subckt pulser_core tp tn\n.ends\n"
+    assert tables.cells_source(rail) == "schematic"
+    assert tables.cells_source(extracted) == "extracted core"

@@ -3,15 +3,9 @@ import pytest
 
 from pulsemeas.envelope import lowest_during_pulse, lowest_while
 from pulsemeas.steps import top_step
+from post_helpers import ragged_time
 
 F0 = 8e9
-
-
-def ragged_time(stop, seed=3, smallest=0.5e-12, largest=3e-12):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(smallest, largest, int(stop / smallest) + 10)
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
 
 
 def trapezoid(t, rise_start, top, flat, edge=20e-12):

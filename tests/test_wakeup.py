@@ -1,15 +1,9 @@
-import importlib.util
-import os
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from pulsemeas.waveform import WaveformError
+from post_helpers import assert_refuses_broken_records, load_post, printed_figures, run_post_command, write_record
 
-ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.08
 F0 = 8e9
 EN_EDGE = 10e-9
@@ -17,13 +11,6 @@ TRIGGER = 510e-9
 SETTLED = 0.7
 COLUMNS = ["time", "v(en)", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "vtank",
            "v(iref)", "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("post", ROOT / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 post = load_post()
@@ -72,14 +59,11 @@ def record(trigger=TRIGGER, en_edge=EN_EDGE, pol=VDD, en_start=0.0, tank_sign=1,
 
 
 def write(folder, data, columns=COLUMNS):
-    np.savetxt(Path(folder, "wakeup.txt"), data, fmt="%.9e", header=" ".join(columns), comments="")
-    Path(folder, "run.log").write_text("Initial Transient Solution\nNo. of Data Rows : 10\n")
+    write_record(folder, "wakeup.txt", data, columns, "%.9e")
 
 
 def figures(capsys, folder):
-    post.wakeup(folder, VDD)
-    out = capsys.readouterr().out
-    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+    return printed_figures(capsys, lambda where: post.wakeup(where, VDD), folder)
 
 
 # PULSE AND POLARITY
@@ -156,34 +140,15 @@ def test_no_trigger_fails(tmp_path):
 
 # BROKEN FILES
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(WaveformError):
-        post.wakeup(tmp_path, VDD)
-
-
-def test_missing_column_fails(tmp_path):
-    write(tmp_path, np.delete(record(), COLUMNS.index("vtank"), axis=1),
-          [name for name in COLUMNS if name != "vtank"])
-    with pytest.raises(WaveformError):
-        post.wakeup(tmp_path, VDD)
-
-
-def test_garbled_row_fails(tmp_path):
-    write(tmp_path, record())
-    path = tmp_path / "wakeup.txt"
-    lines = path.read_text().splitlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(WaveformError):
-        post.wakeup(tmp_path, VDD)
+def test_broken_records_fail(tmp_path):
+    assert_refuses_broken_records(tmp_path, lambda folder: post.wakeup(folder, VDD), write, record(),
+                                  COLUMNS, "vtank", "wakeup.txt")
 
 
 # COMMAND LINE
 
 def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "wakeup"],
-                          env=env, capture_output=True, text=True)
+    return run_post_command("wakeup", folder, VDD)
 
 
 def test_command_prints_the_figures(tmp_path):

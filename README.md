@@ -17,44 +17,49 @@ This IP produces bi-phase 8 GHz pulses for the transmitter of an impulse-radio s
 ```
 ## Results
 
-The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The figures come from a full `signoff run signoff/pulser.toml` of commit 277bdae on 2026-12-22 on an 8-core machine, which ended SIGNOFF PASS with all 41 rows met and every planted fault caught. Later commits change documents, the pending list and the crossing script only. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` at commit 87c730e, whose circuits are those of 277bdae), and the margin column the distance from the limit at the worst corner, crossing or mismatch sample.
+The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance only, and every whole-pulser bench simulates that extracted core with the other blocks as schematics. Their wiring outside the core keeps estimated loads. The rail's own benches (rail_loop, rail_start) simulate ct_rail alone as a schematic. The figures come from the clean-clone CI run of commit 19870db on 2026-12-23 with an empty HOME on an 8-core machine, which ended SIGNOFF PASS for both configurations with all 55 rows met and every planted fault caught. Later commits change documents, tests and the datasheet table script only. The trim code is chosen at the corner's process, 1.2 V and 27 C, and then held at the corner's own supply and temperature. The crossing column gives the worst of the five crossings that the specification's ranges call for (doc/crossings.md, `make crossings` at commit f902401, whose circuits are those of 19870db), and the margin column the distance from the limit at the worst corner, crossing or mismatch sample.
 
 | Row | Limit | typ | slow | fast | Worst crossing | Margin |
 |---|---|---|---|---|---|---|
-| Trim code chosen | not 0 or 7 | 3 | 2 | 4 | 1 to 5 | one code each side |
-| Centre frequency after trim (extracted) | 7.6 to 8.4 GHz | 7.946 | 7.920 | 8.032 | 7.923 to 8.027 | 0.32 GHz |
-| -10 dB band (extracted) | within 6 to 10 GHz | 7.07 to 8.83 | 7.13 to 8.71 | 7.12 to 8.95 | 7.08 to 8.95 | 1.05 GHz |
-| -10 dB bandwidth (extracted) | at least 0.5 GHz | 1.76 | 1.57 | 1.83 | 1.57 | 1.07 GHz |
-| Differential peak output (extracted) | at least 150 mV at slow | 196.8 | 200.0 | 222.0 | 163.9 | 33% at slow, 9% at the worst crossing |
-| Trigger to 90% of peak envelope (extracted) | at most 1.0 ns | 0.644 | 0.936 | 0.523 | 0.962 | 3.8% |
-| Trigger to 50% of the output envelope (extracted) | | 0.558 | 0.825 | 0.438 | 0.865 | |
-| Highest tank node (extracted, project row) | at most 1.6 V | 1.424 | 1.335 | 1.566 | 1.556 | 34 mV |
-| Energy a pulse | at most 30 pJ at typ | 14.89 | | | | 50% |
-| Off current, en low | at most 1000 nA at fast | | | 526 | | 47% |
+| Trim code chosen | not 0 or 7 | 3 | 2 | 4 | 2 to 5 | one code each side |
+| Centre frequency after trim (extracted) | 7.6 to 8.4 GHz | 7.983 | 8.021 | 8.003 | 7.921 to 8.026 | 0.32 GHz |
+| -10 dB band (extracted) | within 6 to 10 GHz | 7.10 to 8.86 | 7.24 to 8.80 | 7.10 to 8.90 | 7.05 to 8.89 | 1.05 GHz |
+| -10 dB bandwidth (extracted) | at least 0.5 GHz | 1.76 | 1.56 | 1.80 | 1.57 | 1.06 GHz |
+| Differential peak output (extracted) | at least 150 mV at slow | 229.9 | 241.6 | 235.9 | 199.7 | 61% at slow, 33% at the worst crossing |
+| Trigger to 90% of peak envelope (extracted) | at most 1.0 ns | 0.641 | 0.937 | 0.527 | 0.959 | 3.6% (0.964 ns at iref 9 uA) |
+| Trigger to 50% of the output envelope (extracted) | | 0.561 | 0.822 | 0.437 | 0.858 | |
+| Highest tank node (extracted, project row) | at most 1.6 V | 1.363 | 1.321 | 1.405 | 1.400 | 142 mV (1.458 V over ten mismatch samples at fast) |
+| Energy a pulse | at most 30 pJ at typ | 13.35 | | | | 56% |
+| Off current, en low | at most 1000 nA at fast | | | 791 | | 21% |
+| Idle current, en high (project rows) | at most 2 uA | 0.586 | 0.323 | 1.901 | | 5% at fast |
 | Polarity errors, 32-pulse pattern from pulse_seq | 0 | 0 | 0 | 0 | | |
 | Good pulses of that pattern | 32 | 32 | 32 | 32 | | |
-| Smallest pulse of that pattern | | 191.9 mV | 178.4 mV | 225.9 mV | | |
-| Tank residual before each trigger | at most 10% | 2e-6 % | 6e-7 % | 4e-6 % | | |
+| Smallest pulse of that pattern | | 223.5 mV | 218.2 mV | 238.9 mV | | |
+| Tank residual before each trigger | at most 10% | 1e-6 % | 4e-7 % | 3e-6 % | | |
 | Polarity errors, 10 mismatch samples (project rows) | 0 | 0 | 0 | | 0 (no mismatch) | |
-| Smaller peak of a kicked pair, 10 mismatch samples at slow (extracted, project row) | at least 150 mV | | 163.3 to 184.9 | | | 8.9% |
-| Highest tank node of a kicked pair, 10 mismatch samples at fast (extracted, project row) | at most 1.6 V | | | 1.544 to 1.578 | | 22 mV |
-| Smaller peak of a kicked pair at slow, iref 9 uA (extracted, project row) | at least 150 mV | | 152.3 | | | 1.5% |
-| Highest tank node of a kicked pair, iref 11 uA (extracted, project rows) | at most 1.6 V | | 1.574 at 1.32 V | 1.582 | | 18 mV |
+| Smaller peak of a kicked pair, 10 mismatch samples at slow (extracted, project row) | at least 150 mV | | 192.2 to 218.2 | | | 28% |
+| Highest tank node of a kicked pair, 10 mismatch samples at fast (extracted, project row) | at most 1.6 V | | | 1.270 to 1.458 | | 142 mV |
+| Smaller peak of a kicked pair at slow, iref 9 uA (extracted, project row) | at least 150 mV | | 191.4 | | | 28% |
+| Highest tank node of a kicked pair, iref 11 uA (extracted, project rows) | at most 1.6 V | | 1.345 at 1.32 V | 1.405 | | 195 mV |
+| Peak at ff, best-case passives, 1.08 V, -20 C (extracted, project row) | at least 150 mV | | | 249.0 | | 66% |
+| t90 at ss, 1.08 V, 85 C, iref 9 uA (extracted, project row) | at most 1.0 ns | | 0.964 | | | 3.6% |
 | Pulses with iref removed and restored, untriggered / triggered (project rows) | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | | |
-| Model against transistors, trimmed fc (model) | at most 3% | 0.84 | 1.12 | 0.83 | | 1.9 points |
-| Average power at 1 Mpulse/s (model, stretch) | at most 40 uW | 27.1 | 22.7 | 34.9 | | 13% |
+| First pulse while iref ramps 0 to 10 uA over 1 us (project rows) | at least 150 mV, 0 polarity errors, 0 untriggered | | 235.7, 0, 0 | 247.0, 0, 0 | | 57% |
+| iref when ready rises in that ramp (project rows) | at least 9.9 uA | | 10.0 | 10.0 | | |
+| Centre-tap rail phase margin, idle to 45 uA (schematic rail, project rows) | at least 45 degrees | 67.8 | 54.4 at 1.2 V, 50.1 at 1.32 V | 82.1 | | 5.1 degrees |
+| Centre-tap rail, idle / 45 uA (schematic rail, project rows) | 1.05 to 1.20 V | 1.141 / 1.079 | 1.120 / 1.058 at 1.2 V, 1.123 / 1.066 at 1.32 V | 1.185 / 1.126 | | 8 mV |
+| Rail 400 ns after en against its final value (schematic rail, project rows) | at most 10 mV | 8.76 | 4.26, 7.13 at 1.32 V | 4.52 | | 1.2 mV |
+| Model against transistors, trimmed fc (model) | at most 3% | 0.79 | 0.94 | 0.96 | | 2.0 points |
+| Average power at 1 Mpulse/s (model, stretch) | at most 40 uW | 26.0 | 22.9 | 32.6 | | 19% |
 | Sequencer bench failures, unknowns after reset | 0 | 0, 0 | | | | |
 | Sequencer route violations, setup and hold slack slow / fast (5% derate) | 0, at least 0 ns | 0; 2.79 / 3.51 ns; 0.099 / 0.153 ns | | | | 99 ps of hold |
-| First pulse 0.5 us after en (project row) | at least 150 mV at slow | | 182.2 | | | 21% |
+| First pulse 0.5 us after en (project row) | at least 150 mV at slow | | 227.7 | | | 52% |
 | Kick gates not exactly one over a pol sweep (project row) | 0 at slow | | 0 | | | |
-| Silent kick gate over that sweep (project row) | at most 180 mV at slow | | 24.5 | | | |
-| Idle current, en high (project row) | at most 2 uA | 0.155 uA | | | | 92% |
-| Output after en returns (project row) | at most 15 mV | | | 0.0003 mV | | |
-| Input capacitance of trig, pol, en (project rows) | at most 20 fF | 11.6, 6.0, 7.2 | 11.4, 5.8, 6.5 | 11.8, 6.2, 7.8 | | |
+| Silent kick gate over that sweep (project row) | at most 180 mV at slow | | 25.4 | | | |
+| Output after en returns (project row) | at most 15 mV | | | 3e-6 mV | | |
+| Input capacitance of trig, pol, en (project rows) | at most 20 fF | 11.6, 6.0, 13.6 | 11.4, 5.8, 12.7 | 11.8, 6.2, 14.5 | | 27% on en at fast |
 
-The reference is now a stack of unit devices, so the mirrored currents spread by 2.7 to 4.8% a sigma instead of 7 to 13.7%, and the smaller kicked peak at slow spreads by about 7 mV a sigma over ten samples instead of 21 mV. The thirty-sample record (`make mismatch`, doc/mismatch.md) gives a mean - 3 sigma of 146.2 mV for the slow peak (aim at least 150 mV) and a mean + 3 sigma of 1.601 V for the fast tank node (aim at most 1.6 V), so neither aim is met. With iref missing no trigger fires and nothing stays latched, and the first trigger after iref returns fires once the lines have settled.
-
-The rows hold, but the swing does not yet have the room that the architecture's second phase asks for (at least 165 mV at slow and at most 1.56 V on a tank node at every sample and iref row). The shortfall, from the runs above: the smaller kicked peak at slow is 163.3 mV in the worst of ten samples and 152.3 mV at iref 9 uA, and the tank node of a kicked pair reaches 1.578 V over ten samples at fast, 1.582 V at fast with iref 11 uA and 1.574 V at ss, 1.32 V, -20 C with iref 11 uA. Beyond the specification's crossing list, the output peak is 144.5 mV at ff, 1.08 V, -20 C and 125.5 mV there with iref 9 uA, and the tank node reaches 1.614 V at ss, 1.32 V, -20 C with iref 11 uA (doc/crossings.md). All three are on the pending list. The tank's common mode still follows vdd. A centre-tap rail and a buffer for the lower common mode were built as first cuts and left out, and both are on the pending list with their figures (doc/design_notes.md, centre-tap rail and output buffer headroom).
+The swing now has its window. The tank's centre tap sits on ct_rail near 1.13 V instead of vdd, the followers run on a switched common drain with sinks of the reference's fingers, and the tail units are made of the reference's fingers. Over the crossing record (`make crossings`, doc/crossings.md, design of commit f902401) the output peak spans 182.3 to 285.5 mV and the highest tank node is 1.409 V, so every crossing and iref end keeps at least 165 mV and at most 1.56 V; the ratio of the largest to the smallest peak is 1.57, against the design's goal of 1.3, which is not met. The thirty-sample record (`make mismatch`, doc/mismatch.md, same design) gives a mean - 3 sigma of 181.2 mV for the smaller kicked peak at slow (aim at least 150 mV, smallest sample 191.0 mV) and a mean + 3 sigma of 1.546 V for the tank node at fast (aim at most 1.6 V, largest sample 1.488 V), so both aims are met. The follower gain (0.420 to 0.470 against 0.451 at typ) and the tail unit current (141 to 205 uA against 173 uA) miss their goals of 5% and 10%, and the kick's charge still comes from vdd; these, the rail's band at one passive crossing and over mismatch, a weaker pulse below 9 uA of iref, the envelope's quench and the pattern bench's time are on the pending list with their figures.
 
 The tank-node row holds the sg13_lv model cards' 1.6 V safe-operating limits, which sign-off does not check.
 
@@ -62,7 +67,7 @@ The pattern rows run the pulser from the sequencer itself. pulse_seq runs in Ica
 
 The model (model/pulser_model.py) takes its parameters from block simulations at each corner and is compared with a whole-pulser pulse at its own trim code. Its stretch figures are in the datasheet, and `make model-sweep` records its sweep over pulse rate and temperature in doc/model_sweep.md. The datasheet is doc/datasheet.md.
 
-The pulse at each corner (waveform and energy spectrum, from the sign-off run of commit 277bdae):
+The pulse at each corner (waveform and energy spectrum, from the sign-off run of commit 19870db):
 
 ![pulse at each corner](doc/pulse_corners.png)
 
@@ -84,16 +89,19 @@ Both commands first build a Python virtual environment under build/venv from req
 
 Outside CI, `make crossings` runs the pulse and kick benches at the crossings and rewrites doc/crossings.md, `make model-sweep` runs the model bench at three temperatures a corner and rewrites doc/model_sweep.md, and `make plots` redraws the datasheet figures and its electrical table from the last full sign-off run.
 
-The full sign-off run of the pulser configuration took 1074 s of wall time on 8 cores (commit 277bdae). CI (`.ci/run`) in a clean clone of commit 9f37c1d with an empty HOME took 1098 s and ended SIGNOFF PASS for both configurations, against an aim of 30 minutes. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
+CI (`.ci/run`) in a clean clone of commit 19870db with an empty HOME took 1539 s and ended SIGNOFF PASS for both configurations, against an aim of 30 minutes; the pulser's spec check took 1175 s and its planted faults 280 s. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
 
-| Bench | Sign-off run, cores busy | Nearly idle |
+| Bench | CI run, cores busy | Nearly idle |
 |---|---|---|
-| pattern, a corner | 7.8 to 7.9 min | 6.2 min at typ, 7.3 min at slow and fast (load near 5) |
-| polsweep at slow | 6.2 min | |
-| pulse, a corner and crossing | 2.5 to 2.7 min | 2.1 min at typ |
-| model, a corner | 2.2 to 2.3 min | |
+| pattern, a corner | 10.4 to 11.6 min | 8.5 min at typ |
+| polsweep at slow | 7.6 min | |
+| offcur at fast | 6.1 min | |
+| pulse, a corner and crossing | 3.3 to 4.1 min | |
+| iramp, a corner | 2.9 to 4.0 min | |
+| model, a corner | 2.7 to 3.1 min | |
+| noiref, a corner | 2.3 to 2.6 min | |
 
-The pattern bench's time-out is 20 minutes. It stays within a third of that only at typ on a nearly idle machine, and the bench is on the pending list for it.
+The pattern bench's time-out is 20 minutes, and it does not stay within a third of that even alone on an idle machine, so it is on the pending list with its figure. The other benches stay within a third of their time-outs (20 minutes for pulse and model, 15 for iramp, the tool's 30 for the rest).
 
 ## Blocks
 
