@@ -10,12 +10,14 @@ from pulsemeas import bench  # noqa: E402
 from pulsemeas.bench import TRIM_FROM_CODE, header, one_pulse_deck  # noqa: E402
 from pulsemeas.envelope import crossing, highest, latency, lowest_during_pulse, peak, t90  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
+from pulsemeas.hrp import GAUSS_SIGMA, fit_gaussian, mask_excess, reference_correlation  # noqa: E402
 from pulsemeas.kit import write_spiceinit  # noqa: E402
+from pulsemeas.residual import ringdown_times  # noqa: E402
 from pulsemeas.spectrum import band_edges  # noqa: E402
 from pulsemeas.steps import top_step  # noqa: E402
 from pulsemeas.waveform import read_wrdata  # noqa: E402
 
-TARGET_HZ = 8.0e9
+TARGET_HZ = 7987.2e6  # HRP UWB channel 11
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 CODES = range(8)
@@ -119,7 +121,16 @@ def fire(env, folder, code, vdd, temp, name):
     vpk = peak(t, vout, t_trig, t_trig + RECORD)
     return {"band": band, "vpk": vpk, "t90": t90(t, vout, t_trig), "latency": latency(t, vout, t_trig),
             "tank_top": tank_top, "sink_bottom": sink_bottom, "step": step,
-            "gain": vpk / peak(t, vtank, t_trig, t_trig + RECORD)}
+            "gain": vpk / peak(t, vtank, t_trig, t_trig + RECORD), "record": (t, vout, vtank, t_trig)}
+
+
+def shape(t, vout, vtank, t_trig):
+    """Channel 11 figures of the output and the tank's ring-down from the trigger."""
+    return {"correlation": reference_correlation(t, vout, t_trig, RECORD),
+            "mask": mask_excess(t, vout, t_trig, RECORD),
+            "gauss": fit_gaussian(t, vout, t_trig, RECORD, sigma=GAUSS_SIGMA),
+            "sigma": fit_gaussian(t, vout, t_trig, RECORD).sigma,
+            "ringdown": ringdown_times(t, vtank, [t_trig])[0]}
 
 
 def search(env, folder, resonance):
@@ -164,6 +175,18 @@ def main():
     emit("q8_fc", 1e15 * step["charge"])
     emit("level_s8_mv", 1e3 * step["level"])
     emit("unit_drain_min_v", step["drain_min"])
+
+    # CHANNEL 11 AND ENVELOPE SHAPE
+    figures = shape(*result["record"])
+    correlation = figures["correlation"]
+    emit("corr_peak", correlation.peak)
+    emit("corr_lobe_ns", 1e9 * correlation.lobe)
+    emit("corr_side_max", correlation.side)
+    emit("mask_excess_db", figures["mask"].excess_db)
+    emit("mask_worst_ghz", figures["mask"].frequency / 1e9)
+    emit("gauss_error_pct", figures["gauss"].error_pct)
+    emit("gauss_sigma_ns", 1e9 * figures["sigma"])
+    emit("ringdown_ns", 1e9 * figures["ringdown"])
 
 
 if __name__ == "__main__":
