@@ -17,7 +17,7 @@ from pulsemeas.spectrum import band_edges  # noqa: E402
 from pulsemeas.steps import top_step  # noqa: E402
 from pulsemeas.waveform import read_wrdata  # noqa: E402
 
-TARGET_HZ = 7987.2e6  # HRP UWB channel 11
+TARGET_HZ = 8.0e9
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 CODES = range(8)
