@@ -135,7 +135,7 @@ Devices are sized from gm/ID tables that `make gmid` generates into build/gmid/ 
 
 | Bench | Kind | Figures |
 |---|---|---|
-| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns, tank_vmax_v, latency_ns (trigger to 50% of the output envelope), sink_vmin_v (lowest sink drain while the output envelope is above 10% of its peak), follower_gain, unit_ua, t8_ps, q8_fc (tail charge while the top step is on), level_s8_mv, unit_drain_min_v |
+| pulse | command, benches/pulse.py | trim_code, fc_ghz, f_low_ghz, f_high_ghz, bw_ghz, vpk_mv, t90_ns, tank_vmax_v, latency_ns (trigger to 50% of the output envelope), sink_vmin_v (lowest sink drain while the output envelope is above 10% of its peak), follower_gain, unit_ua, t8_ps, q8_fc (tail charge while the top step is on), level_s8_mv, unit_drain_min_v, and the channel 11 figures corr_peak, corr_lobe_ns and corr_side_max (normalised correlation with the HRP reference pulse), mask_excess_db and mask_worst_ghz (energy spectrum against the transmit mask), gauss_error_pct and gauss_sigma_ns (output envelope against a Gaussian fitted in time and peak), ringdown_ns (trigger to the tank's last crossing of 10% of its peak) |
 | energy | deck, benches/energy.sp | energy_pj, idle_ua, settled_ua |
 | offcur | deck, benches/offcur.sp | i_off_na, spurious_mv |
 | pattern | deck and post script, pulse_seq in Icarus through d_cosim (rtl build from `make rtl`) | pulses, polarity_errors, pulses_good, vpk_min_mv, residual_pct, ringdown_ns |
@@ -152,6 +152,6 @@ Devices are sized from gm/ID tables that `make gmid` generates into build/gmid/ 
 | flow | command, benches/flow.py, stock ORFS flow on pulse_seq with slow and fast timing | route_violations, setup and hold slack at slow and fast |
 | core_tune | deck of signoff/pulser_core.toml, AC of the drawn core with the tank and the follower gates | f_code0_ghz to f_code7_ghz |
 
-The measurement code (spectrum and band edges, envelope and t90, polarity by correlation, residual on the tank) is the package pulsemeas/, with its tests in tests/.
+The measurement code (spectrum and band edges, envelope and t90, polarity by correlation, residual on the tank, the top step's charge, and the IEEE 802.15.4 HRP channel 11 reference-pulse correlation and transmit mask) is the package pulsemeas/, with its tests in tests/.
 
 Design review findings and their coverage are in doc/design_review.rst, and the design failures met on the way in doc/design_notes.md.
