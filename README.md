@@ -71,7 +71,7 @@ The pulse at each corner (waveform and energy spectrum, from the sign-off run of
 
 ![pulse at each corner](doc/pulse_corners.png)
 
-The drawn core (build/layout/pulser_core.gds, 2342 um2, from `make layout`; picture from `klayout -zz -r layout/snapshot.py`):
+The drawn core (build/layout/pulser_core.gds, 2198.5 um2 as `signoff run signoff/pulser_core.toml` reports it, from `make layout`; picture from `klayout -zz -r layout/snapshot.py`):
 
 ![drawn core](doc/layout_core.png)
 
