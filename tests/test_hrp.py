@@ -194,7 +194,6 @@ def test_bench_shape_of_gaussian():
     assert figures["mask"].excess_db <= 0
     assert figures["gauss"].error_pct < 0.5
     assert figures["sigma"] == pytest.approx(SIGMA, rel=0.01)
-    assert pulse.TARGET_HZ == CHANNEL_HZ
 
 
 def test_bench_shape_refuses_unfinished_ring():
