@@ -285,3 +285,21 @@ With the rail in the pulser, the operating point failed at ss, 1.32 V, -20 C wit
 ## Pattern bench with the rail
 
 The pattern bench took 509 s at typ alone on an idle machine with the rail, the new bias-good parts and the new buffer in the pulser, against 442 s for the design before them on the same machine the same day (`signoff sim pattern --corner typ`, 2026-12-23). The run takes 4% fewer time points (61,608 against 64,468), but each point evaluates 447 MOS devices and three HBTs instead of 364 MOS devices, 23% more. About 95% of the points fall in the 32 pulses. A truncation tolerance of 3 and the KLU solver option changed neither the points nor the time by more than 5%, and a 1 ns maximum step stopped the Icarus co-simulation on a time reversal.
+
+## Quench, first cut (not taken)
+
+A first quench was built in pulser_core as planned: two rppd halves of 716 ohm (w=1, l=2.5 um) in series across tp and tn with a 10 um PMOS between them at the tank's common mode, 0.55 to 0.68 mS in all when on. A NOR of run and s8 in env_gen drives its gate, so it lets go with run, 140 ps or more ahead of the kick, and takes hold 80 to 180 ps after s8 is released, and en low holds it on. The window's stretch MIM went from 3.4 to 2.0 um so that win closes 0.28 to 0.38 ns after the quenched tank is down to 10%, and the fixed MIM from 5.8 to 5.3 um for the quench's off-state load (about 9 to 10 fF a tank node in the drawn core). The drawn core with it passed drc, lvs, pex and its trim rows (8.182 GHz at code 0 at slow, 7.600 GHz at code 7 at fast, `signoff run signoff/pulser_core.toml` on 2026-12-23).
+
+It shortened the ring-down and saved energy, but it made the spectrum worse. The left column is the extracted core without the quench (pulse bench and CI run of 2026-12-23); the right column is `signoff sim --schematic` runs of the whole pulser with the quench on 2026-12-23, except the typ mask, band and sigma, which come from a scratch deck of the extracted core with the quench added as schematic devices.
+
+| Figure | Without the quench | With it |
+|---|---|---|
+| Channel 11 mask excess at typ | +5.3 dB | +9.6 dB |
+| Channel 11 mask excess at fast (three rows), at ss, 1.08 V, 85 C (two rows) | | +9.5 to +10.5 dB, +7.8 to +8.2 dB |
+| -10 dB band at typ | 1.76 GHz | 2.32 GHz |
+| Gaussian sigma fitted to the output at typ | 0.284 ns | 0.214 ns |
+| Ring-down to 10% at typ, fast | 1.73 ns, 1.64 ns | 1.35 ns, 1.21 to 1.37 ns |
+| Energy at typ | 13.35 pJ | 10.53 pJ |
+| t90 at ss, 1.08 V, 85 C, iref 9 uA | 0.964 ns | 0.967 ns |
+
+The cause is the rise. The kick's ring is 52% of the peak at typ and the envelope grows at 12 to 25 /ns on the small steps, so the output rises from 10% to 90% in 0.21 ns against 0.56 ns for a Gaussian of sigma 0.33 ns. With a fall that fast as well, the pulse only gets shorter. Synthetic envelopes in Python give the same answer: after a Gaussian rise of sigma 0.33 ns, a 0.25 ns exponential fall entered abruptly exceeds the mask by 3.8 dB and one entered over 0.4 ns meets it by 2.1 dB, while the measured pulse with only its fall replaced by a Gaussian still exceeds it by 8.0 dB and with only its rise replaced by 5.2 dB. A quench released at s2 instead of with run gave +8.1 dB. So both edges must be shaped: a smaller kick, slower steps on the rising side and a quench that takes hold gradually. The first cut is kept on the branch quench-first-cut and is not in the pulser.
