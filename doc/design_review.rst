@@ -201,8 +201,8 @@ The signed-off design was reviewed from the CI run's own netlists, with short ru
      - The envelope falls at the tank's own rate, so the spectrum stands 4.3 to 6.7 dB above the HRP channel 11 mask in its -18 dBr zone.
      - moderate
      - A quench that damps the tank as the steps are released (envelope half of the second phase).
-     - the mask, envelope-error and ring-down rows of the envelope half.
-     - open, on the pending list
+     - the mask, envelope-error and ring-down rows of the envelope half; the pulse bench now prints the channel 11 figures (mask excess +5.29 dB at typ).
+     - open, on the pending list; a first quench made the mask excess worse (+9.6 dB at typ) and is not in the pulser (design notes, quench first cut)
    * - SD7
      - Trigger-to-pulse latency moves by about one carrier period when vdd steps from 1.2 to 1.08 V at typ.
      - minor
@@ -213,8 +213,8 @@ The signed-off design was reviewed from the CI run's own netlists, with short ru
      - The plan judged the envelope against the 1, 3, 7, 15 staircase and sized the quench at 4 mS, which gives a 79 ps fall and a band far wider than the channel 11 mask allows.
      - serious
      - Envelope judged against a Gaussian of sigma near 0.33 ns, quench near 0.6 mS.
-     - rows of the envelope half.
-     - open, on the pending list
+     - rows of the envelope half; the pulse bench prints gauss_error_pct (11.5% at typ).
+     - open, on the pending list; a 0.55 to 0.68 mS quench alone narrowed the fitted sigma from 0.284 to 0.214 ns, because the rise is too fast (design notes, quench first cut)
    * - P2-2
      - A 2 um2 reference at 10 uA gives 6.6 to 7.8% a sigma of mirrored current, not 2%, and a 2% reference would need about 0.6 mA.
      - serious
@@ -232,7 +232,7 @@ The signed-off design was reviewed from the CI run's own netlists, with short ru
      - serious
      - Quench conductance from two kit resistors in series across the tank, with the switch at their midpoint.
      - rows of the envelope half.
-     - open, on the pending list
+     - open, on the pending list; the first cut used this topology (rppd halves, a 10 um PMOS at the common mode) and was not taken (design notes, quench first cut)
    * - P2-5
      - With iref missing a trigger latched run, and when iref returned a pulse went out untriggered.
      - serious
