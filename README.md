@@ -89,7 +89,7 @@ Both commands first build a Python virtual environment under build/venv from req
 
 Outside CI, `make crossings` runs the pulse and kick benches at the crossings and rewrites doc/crossings.md, `make model-sweep` runs the model bench at three temperatures a corner and rewrites doc/model_sweep.md, and `make plots` redraws the datasheet figures and its electrical table from the last full sign-off run.
 
-CI (`.ci/run`) in a clean clone of commit 19870db with an empty HOME took 1539 s and ended SIGNOFF PASS for both configurations, against an aim of 30 minutes; the pulser's spec check took 1175 s and its planted faults 280 s. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
+CI (`.ci/run`) in a clean clone of commit 19870db with an empty HOME took 1539 s and ended SIGNOFF PASS for both configurations, against an aim of 30 minutes, and a later one of commit 8cd1b20, which adds the channel 11 figures to the pulse bench, took 1415 s and ended the same way; the pulser's spec check took 1175 s and its planted faults 280 s. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
 
 | Bench | CI run, cores busy | Nearly idle |
 |---|---|---|

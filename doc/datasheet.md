@@ -155,6 +155,22 @@ The pulse and its energy spectrum at each corner, with the -10 dB band edges:
 
 ![pulse at each corner](pulse_corners.png)
 
+## Channel 11
+
+The pulse bench also holds each pulse to the IEEE 802.15.4 HRP UWB PHY's channel 11 (7987.2 MHz, 1331.2 MHz wide). The correlation is the normalised cross-correlation of the output, brought to complex baseband at 7987.2 MHz, with the standard's root-raised-cosine reference pulse (roll-off 0.5, Tp 0.75 ns), with the carrier phase free. The mask excess is the worst excess of the energy spectrum over the transmit mask (10 dB below its peak for 0.65/Tp < |f - 7987.2 MHz| < 0.8/Tp, 18 dB below beyond 0.8/Tp) from 3 to 13 GHz. The Gaussian error is the RMS difference of the output envelope and a Gaussian of sigma 0.33 ns fitted in time and peak, where either is above 5% of the peak. Figures from the clean-clone CI run of commit 8cd1b20 (same circuits as 19870db, extracted core):
+
+| Figure | typ | slow | fast | Goal |
+|---|---|---|---|---|
+| Correlation peak | 0.948 | 0.952 | 0.947 | |
+| Main lobe above 0.8 | 0.477 ns | 0.495 ns | 0.472 ns | at least 0.2 ns |
+| Largest side lobe | 0.081 | 0.073 | 0.082 | at most 0.3 |
+| Mask excess | +5.29 dB | +3.59 dB | +5.70 dB | at most 0 dB |
+| Gaussian error (sigma 0.33 ns) | 11.5% | 10.0% | 12.1% | at most 15% |
+| Sigma of a free Gaussian fit | 0.284 ns | 0.318 ns | 0.276 ns | |
+| Trigger to the tank's last 10% point | 1.73 ns | 2.10 ns | 1.64 ns | at most 1.8 ns |
+
+The reference-pulse test passes at every corner, but the spectrum stands 3.0 to 6.5 dB above the mask over the corners and the rows at other conditions of that run, and the ring-down misses its goal at slow. The envelope falls at the tank's own rate and rises from 10% to 90% in about 0.21 ns at typ, against 0.56 ns for the Gaussian. This is on the pending list. Until the envelope is shaped, the trim search still aims at 8.0 GHz.
+
 ## Trim
 
 The pulse bench estimates the tank resonance of every code by AC at the corner's process, 1.2 V and 27 C, fires pulses at the best code and its neighbour, and keeps the code whose pulse lies closest to 8.0 GHz. The resonances below are those AC estimates (3-unit tail, extracted core, sign-off run of commit 19870db).
@@ -257,7 +273,7 @@ The pending list (signoff/pending) holds these cases, with their figures:
 - The kick's charge still comes from its gate drive on vdd.
 - Below 9 uA of iref a weaker pulse still fires (124.7 mV at slow at 6 uA).
 - The rail's no-load level reaches 1.209 V at ff, worst-case passives, 1.32 V, 85 C, over its 1.05 to 1.20 V band, and up to 1.271 V over thirty mismatch samples at fast; the tank node stays within its limits there.
-- The envelope falls at the tank's own rate, so the spectrum stands above the IEEE 802.15.4 HRP channel 11 mask.
+- The envelope falls at the tank's own rate and rises too fast, so the spectrum stands 3.0 to 6.5 dB above the IEEE 802.15.4 HRP channel 11 mask. A first quench shortened the ring-down but widened the spectrum and is not in the pulser.
 - The pattern bench takes more than a third of its 20-minute time-out, and the rail and new buffer made it slower (509 s against 442 s at typ).
 
 ## Regenerating
