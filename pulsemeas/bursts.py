@@ -1,5 +1,7 @@
 import numpy as np
 
+from .waveform import checked_record
+
 
 def bursts(t, v, level, gap):
     """Start, end and peak |v| of every burst of |v| above level.
@@ -8,14 +10,7 @@ def bursts(t, v, level, gap):
     the zero crossings of a carrier do not split a pulse. Start and end are
     the first and last samples above the level.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("t and v must be 1-D arrays of the same length, at least 2 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("the record holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not increase")
+    t, v = checked_record(t, v)
     if level <= 0 or gap <= 0:
         raise ValueError("level and gap must be positive")
 

@@ -5,7 +5,7 @@ import numpy as np
 from scipy.optimize import least_squares
 from scipy.signal import fftconvolve, hilbert
 
-from .waveform import to_uniform
+from .waveform import checked_record, to_uniform
 
 # IEEE 802.15.4 HRP UWB PHY, CHANNEL 11
 CHANNEL_HZ = 7987.2e6
@@ -48,20 +48,8 @@ class GaussianFit:
     error_pct: float  # RMS of envelope minus fit, percent of the envelope peak
 
 
-def _record(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.shape != t.shape or t.size < 3:
-        raise ValueError("time and signal must be 1-D arrays of one length, at least 3 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("the record holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time does not increase")
-    return t, v
-
-
 def _window(t, v, t_start, record, dt):
-    t, v = _record(t, v)
+    t, v = checked_record(t, v, least=3)
     stop = t_start + record
     slack = 1e-6 * dt
     if t_start < t[0] - slack or stop > t[-1] + slack:

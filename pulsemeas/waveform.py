@@ -99,3 +99,16 @@ def to_uniform(t, v, dt, start=None, stop=None):
     tu = start + dt * np.arange(count)
     tu = tu[tu <= stop + 1e-6 * dt]
     return tu, np.interp(tu, t, v)
+
+
+def checked_record(t, v, least=2):
+    """t and v as float arrays, refused unless 1-D, of one length, finite and with t increasing."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < least:
+        raise ValueError(f"time and signal must be 1-D arrays of one length, at least {least} points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("the record holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time does not increase")
+    return t, v
