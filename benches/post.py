@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pulsemeas.bursts import bursts, sort_pulses  # noqa: E402
-from pulsemeas.envelope import crossing, envelope, highest, peak  # noqa: E402
+from pulsemeas.envelope import crossing, envelope, highest, peak, settling_time  # noqa: E402
 from pulsemeas.figures import emit  # noqa: E402
 from pulsemeas.kit import operating_point_fell_back  # noqa: E402
 from pulsemeas.polarity import judge_pattern  # noqa: E402
@@ -17,7 +17,7 @@ from pulsemeas.waveform import read_wrdata  # noqa: E402
 
 CARRIER_PERIOD = 125e-12
 WINDOW = 2.2e-9
-WAKE_WAIT = 0.5e-6
+WAKE_WAIT = 0.6e-6
 
 
 def check_operating_point(folder):
@@ -82,7 +82,7 @@ def kick(folder, vdd):
 
 def wakeup(folder, vdd):
     names = ["v(en)", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "vtank", "v(iref)",
-             "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
+             "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)", "v(xdut.ready)"]
     wave = read_wrdata(Path(folder, "wakeup.txt"), names)
     t = wave["time"]
     triggers, bits = triggers_and_bits(wave, vdd)
@@ -99,7 +99,15 @@ def wakeup(folder, vdd):
         sys.exit("post: en never rises")
     wait = trigger - enable
     if not 0 < wait <= WAKE_WAIT + 1e-9:
-        sys.exit(f"post: the trigger comes {1e9 * wait:.1f} ns after en, not within the 500 ns wait")
+        sys.exit(f"post: the trigger comes {1e9 * wait:.1f} ns after en, not within the {1e9 * WAKE_WAIT:.0f} ns wait")
+
+    # READY
+    if np.interp(enable, t, wave["v(xdut.ready)"]) > vdd / 2:
+        sys.exit("post: ready is already high as en rises")
+    try:
+        ready = crossing(t, wave["v(xdut.ready)"], vdd / 2, rising=True, after=enable)
+    except ValueError:
+        sys.exit("post: ready never rises after en")
 
     # FIRST PULSE
     vout = wave["v(outp)"] - wave["v(outn)"]
@@ -109,6 +117,7 @@ def wakeup(folder, vdd):
     # Every line settles to the reference diode's voltage, which en does not move.
     settled = np.interp(enable - 1e-9, t, wave["v(iref)"])
     emit("wait_ns", 1e9 * wait)
+    emit("ready_ns", 1e9 * (ready - enable))
     emit("vpk_mv", 1e3 * result["peak_out"][0])
     emit("polarity_errors", result["polarity_errors"], "{:d}")
     for line in ("tail", "buf", "dly"):
@@ -329,8 +338,38 @@ def iramp(folder, vdd):
     emit("polarity_errors", result["polarity_errors"], "{:d}")
 
 
+RAIL_BAND = 10e-3
+RAIL_HOLD = 10e-6
+
+
+def rail_powerup(folder, vdd):
+    wave = read_wrdata(Path(folder, "rail_powerup.txt"), ["v(vdd)", "v(en)", "v(ct)", "ct_level"])
+    t = wave["time"]
+
+    # SUPPLY RAMP AND ENABLE
+    if wave["v(vdd)"][0] > 0.01 * vdd:
+        sys.exit(f"post: vdd starts at {wave['v(vdd)'][0]:g} V, so the record does not start from power-up")
+    try:
+        ramped = crossing(t, wave["v(vdd)"], 0.999 * vdd, rising=True)
+    except ValueError:
+        sys.exit(f"post: vdd never reaches {vdd:g} V")
+    if np.any(wave["v(en)"][t <= ramped] > vdd / 2):
+        sys.exit("post: en is high before vdd has reached its range")
+    level = wave["ct_level"]
+    if np.ptp(level) > 1e-6:
+        sys.exit("post: the rail's level column is not one value")
+
+    # SETTLING
+    try:
+        settled = settling_time(t, wave["v(ct)"], float(level[0]), RAIL_BAND, ramped, RAIL_HOLD)
+    except ValueError as error:
+        sys.exit(f"post: {error}")
+    emit("ct_level_v", float(level[0]))
+    emit("settle_us", 1e6 * (settled - ramped))
+
+
 MODES = {"pattern": pattern, "kick": kick, "wakeup": wakeup, "polsweep": polsweep, "noiref": noiref,
-         "iramp": iramp, "opcheck": None}
+         "iramp": iramp, "rail_powerup": rail_powerup, "opcheck": None}
 
 
 def main():

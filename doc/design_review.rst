@@ -104,7 +104,7 @@ The plan of the pulser was reviewed before design work, from the requirements an
      - a clean-clone run with a fresh Python and an empty HOME before each landing.
      - covered now
    * - FC4
-     - Nothing measured the pin table's first trigger 0.5 us after en rises.
+     - Nothing measured the pin table's wait from en to the first trigger.
      - moderate
      - The wake-up bench starts from the settled off state, raises en through the input buffer and fires a pol-high pulse 0.5 us later. It also prints each bias line's error against its settled value.
      - rows wakeup_vpk and wakeup_polarity at slow. The pattern bench also starts with en low, so its first pulse follows the sequencer's 0.5 us warm-up at every corner (rows function and function_typ).
@@ -454,3 +454,9 @@ The landing of the reference and the bias-good signal was reviewed from its CI r
      - The 12.5 pJ goal belongs to the envelope half, with its shorter window.
      - The energy bench at typ.
      - 13.29 pJ at typ (envelope half still open)
+   * - PU1
+     - ct discharged up to 24 us after a fast power-up; ready after 0.5 us at 9 uA in mismatch samples.
+     - moderate
+     - en low 50 us after power-up; first trigger 0.6 us after en.
+     - Rows rail_powerup and rail_powerup_mismatch_slow; ready_ns over mismatch.
+     - covered

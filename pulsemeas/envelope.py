@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.signal import hilbert
 
-from .waveform import to_uniform
+from .waveform import checked_record, to_uniform
 
 
 def envelope(t, v, dt=1e-12):
@@ -141,3 +141,26 @@ def crossing(t, v, level, rising=True, after=None, inclusive=False):
     direction = "rising" if rising else "falling"
     where = "" if after is None else f" after {after:g} s"
     raise ValueError(f"no {direction} crossing of {level:g}{where}")
+
+
+def settling_time(t, v, level, band, after, hold):
+    """Time at which v last leaves the band of half-width band about level, by linear interpolation.
+
+    v must be outside the band at after, so the record shows the approach, and
+    inside it for the last hold seconds, so the record shows it settled.
+    """
+    t, v = checked_record(t, v)
+    if band <= 0 or hold <= 0:
+        raise ValueError("band and hold must be positive")
+    if not t[0] <= after < t[-1] - hold:
+        raise ValueError(f"{after:g} s is not inside the record before its last {hold:g} s")
+    error = np.abs(v - level) - band
+    if np.interp(after, t, error) <= 0:
+        raise ValueError(f"the signal is already within {band:g} of {level:g} at {after:g} s")
+    if np.any(error[t >= t[-1] - hold] > 0):
+        raise ValueError(f"the signal is not within {band:g} of {level:g} over the last {hold:g} s")
+
+    # The last sample outside the band and the first one inside after it.
+    last = int(np.flatnonzero(error > 0)[-1])
+    share = error[last] / (error[last] - error[last + 1])
+    return float(t[last] + share * (t[last + 1] - t[last]))

@@ -8,9 +8,10 @@ VDD = 1.08
 F0 = 8e9
 EN_EDGE = 10e-9
 TRIGGER = 510e-9
+READY = 400e-9
 SETTLED = 0.7
 COLUMNS = ["time", "v(en)", "v(trig)", "v(pol)", "v(outp)", "v(outn)", "vtank",
-           "v(iref)", "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)"]
+           "v(iref)", "v(xdut.vb_tail)", "v(xdut.vb_buf)", "v(xdut.vb_dly)", "v(xdut.ready)"]
 
 
 post = load_post()
@@ -35,9 +36,9 @@ def burst(t, start, amplitude, negative=1.0, positive=1.0):
 
 
 def record(trigger=TRIGGER, en_edge=EN_EDGE, pol=VDD, en_start=0.0, tank_sign=1, out_sign=1,
-           vpk=0.2, negative=1.0, positive=1.0, errors=(-3e-3, 2e-3, 7e-3)):
-    # 1 ps around both edges, 0.25 ns elsewhere, on a 0.1 ps lattice
-    t = np.concatenate((np.arange(0, trigger, 0.25e-9), np.arange(en_edge, en_edge + 1e-9, 1e-12),
+           vpk=0.2, negative=1.0, positive=1.0, errors=(-3e-3, 2e-3, 7e-3), ready=READY, ready_start=0.0):
+    # 1 ps around both edges, 0.25 ns elsewhere, on a 0.1 ps lattice, to 0.6 us after en
+    t = np.concatenate((np.arange(0, en_edge + 610e-9, 0.25e-9), np.arange(en_edge, en_edge + 1e-9, 1e-12),
                         np.arange(trigger - 1e-9, trigger + 10e-9, 1e-12)))
     t = np.unique(np.round(t / 1e-13).astype(np.int64)) * 1e-13
 
@@ -53,8 +54,9 @@ def record(trigger=TRIGGER, en_edge=EN_EDGE, pol=VDD, en_start=0.0, tank_sign=1,
     dly = np.where(t < en_edge, VDD, SETTLED + errors[2])
     # The reference sags while it charges the lines and is still 1.6 mV low at the trigger.
     iref = SETTLED - np.where(t < en_edge, 0.0, 0.02 * np.exp(-(t - en_edge) / 200e-9))
+    ready = edge(t, ready, ready_start, VDD)
     columns = [t, en, trig, np.full_like(t, pol), 0.9 + vout / 2, 0.9 - vout / 2, vtank,
-               iref, tail, buf, dly]
+               iref, tail, buf, dly, ready]
     return np.column_stack(columns)
 
 
@@ -110,10 +112,37 @@ def test_line_errors_against_the_reference(tmp_path, capsys):
     assert result["vb_dly_error_mv"] == pytest.approx(7, abs=0.01)
 
 
+# READY
+
+@pytest.mark.parametrize("ready", [300e-9, 400e-9, 515e-9])
+def test_ready_is_timed_from_en(tmp_path, capsys, ready):
+    # ready's edge falls on the 0.25 ns steps of the record, so its crossing is read to 0.2 ns.
+    write(tmp_path, record(ready=ready))
+    assert figures(capsys, tmp_path)["ready_ns"] == pytest.approx(1e9 * (ready - EN_EDGE), abs=0.2)
+
+
+def test_ready_high_at_en_fails(tmp_path):
+    write(tmp_path, record(ready_start=VDD))
+    with pytest.raises(SystemExit):
+        post.wakeup(tmp_path, VDD)
+
+
+def test_ready_that_never_rises_fails(tmp_path):
+    write(tmp_path, record(ready=700e-9))
+    with pytest.raises(SystemExit):
+        post.wakeup(tmp_path, VDD)
+
+
 # BENCH SET-UP
 
+@pytest.mark.parametrize("trigger", [500e-9, 610e-9])
+def test_trigger_within_the_wait_passes(tmp_path, capsys, trigger):
+    write(tmp_path, record(trigger=trigger))
+    assert figures(capsys, tmp_path)["wait_ns"] == pytest.approx(1e9 * (trigger - EN_EDGE), abs=0.05)
+
+
 def test_late_trigger_fails(tmp_path):
-    write(tmp_path, record(trigger=610e-9))
+    write(tmp_path, record(trigger=615e-9))
     with pytest.raises(SystemExit):
         post.wakeup(tmp_path, VDD)
 

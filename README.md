@@ -49,6 +49,7 @@ The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance 
 | Centre-tap rail phase margin, idle to 45 uA (schematic rail, project rows) | at least 45 degrees | 67.8 | 54.4 at 1.2 V, 50.1 at 1.32 V | 82.1 | | 5.1 degrees |
 | Centre-tap rail, idle / 45 uA (schematic rail, project rows) | 1.05 to 1.20 V | 1.141 / 1.079 | 1.120 / 1.058 at 1.2 V, 1.123 / 1.066 at 1.32 V | 1.185 / 1.126 | | 8 mV |
 | Rail 400 ns after en against its final value (schematic rail, project rows) | at most 10 mV | 8.76 | 4.26, 7.13 at 1.32 V | 4.52 | | 1.2 mV |
+| Rail within 10 mV after a 1 us power-up ramp, en rising at its end (schematic rail, project rows, `signoff sim rail_powerup` on 2026-12-23) | at most 50 us | 12.3 | 18.4, at most 23.95 over 30 mismatch samples | 6.8 | | 26 us |
 | Model against transistors, trimmed fc (model) | at most 3% | 0.79 | 0.94 | 0.96 | | 2.0 points |
 | Average power at 1 Mpulse/s (model, stretch) | at most 40 uW | 26.0 | 22.9 | 32.6 | | 19% |
 | Sequencer bench failures, unknowns after reset | 0 | 0, 0 | | | | |
@@ -100,6 +101,7 @@ CI (`.ci/run`) in a clean clone of commit 19870db with an empty HOME took 1539 s
 | iramp, a corner | 2.9 to 4.0 min | |
 | model, a corner | 2.7 to 3.1 min | |
 | noiref, a corner | 2.3 to 2.6 min | |
+| wakeup at slow | | 2.4 min |
 
 The pattern bench's time-out is 20 minutes, and it does not stay within a third of that even alone on an idle machine, so it is on the pending list with its figure. The other benches stay within a third of their time-outs (20 minutes for pulse and model, 15 for iramp, the tool's 30 for the rest).
 
@@ -123,7 +125,7 @@ The pattern bench's time-out is 20 minutes, and it does not stay within a third 
 |---|---|---|
 | trig | input | rising edge fires one pulse, width at least 1 ns |
 | pol | input | polarity, set up 0.3 ns before and held 0.3 ns after the trig rising edge |
-| en | input | high biases the circuit, first trigger at least 0.5 us after en rises, held low while vdd ramps |
+| en | input | high biases the circuit, first trigger at least 0.6 us after en rises, held low while vdd ramps and for at least 50 us after |
 | trim2..trim0 | input | static trim code, code 0 is the highest frequency |
 | iref | input | 10 uA reference current (9 to 11 uA), sunk into the pin |
 | outp, outn | output | differential pulse into a 100 ohm antenna |
@@ -144,7 +146,8 @@ Devices are sized from gm/ID tables that `make gmid` generates into build/gmid/ 
 | iramp | deck and post script, iref ramped from 0 to 10 uA over 1 us, a trigger every 100 ns | first_vpk_mv, polarity_errors, untriggered, ready_iref_ua |
 | rail_loop | deck, benches/rail_loop.sp, the rail's loop broken at the amplifier, at idle, 22 uA and 45 uA | pm_min_deg and the margin and unity-gain frequency at each load, ct_idle_v, ct_mid_v, ct_load_v |
 | rail_start | deck, benches/rail_start.sp, en raised on a discharged rail | ct_v (400 ns after en), ct_final_v, settle_error_mv, overshoot_mv, ct_load_v, headroom_mv |
-| wakeup | deck and post script, first pulse 0.5 us after en rises from the off state | vpk_mv, polarity_errors, wait_ns, vb_tail_error_mv, vb_buf_error_mv, vb_dly_error_mv |
+| rail_powerup | deck and post script, vdd ramped from 0 V in 1 us with no initial condition, en low through the ramp and rising at its end | ct_level_v (en-high operating point), settle_us (end of the ramp to ct staying within 10 mV of that level) |
+| wakeup | deck and post script, first pulse 0.5 us after en rises from the off state (the parameter wait moves the trigger) | vpk_mv, polarity_errors, wait_ns, ready_ns (en to ready), vb_tail_error_mv, vb_buf_error_mv, vb_dly_error_mv |
 | polsweep | deck and post script, pol edge swept across the capture point at slow | kick_faults, window_errors, kick_gate_min_mv, kick_gate_other_max_mv, out_min_mv, ring_min_mv |
 | pins | deck, benches/pins.sp, AC at the idle operating point | cin_trig_ff, cin_pol_ff, cin_en_ff |
 | model | command, benches/model.py, block simulations and the Python model | fc_error_pct, fc_offset_untrimmed_pct, fc_offset_trimmed_pct, envelope_error_pct, log10_p_polarity, avg_power_uw and its parameters |
@@ -152,6 +155,6 @@ Devices are sized from gm/ID tables that `make gmid` generates into build/gmid/ 
 | flow | command, benches/flow.py, stock ORFS flow on pulse_seq with slow and fast timing | route_violations, setup and hold slack at slow and fast |
 | core_tune | deck of signoff/pulser_core.toml, AC of the drawn core with the tank and the follower gates | f_code0_ghz to f_code7_ghz |
 
-The measurement code (spectrum and band edges, envelope and t90, polarity by correlation, residual on the tank, the top step's charge, and the IEEE 802.15.4 HRP channel 11 reference-pulse correlation and transmit mask) is the package pulsemeas/, with its tests in tests/.
+The measurement code (spectrum and band edges, envelope and t90, polarity by correlation, residual on the tank, the top step's charge, the rail's settling time after power-up, and the IEEE 802.15.4 HRP channel 11 reference-pulse correlation and transmit mask) is the package pulsemeas/, with its tests in tests/.
 
 Design review findings and their coverage are in doc/design_review.rst, and the design failures met on the way in doc/design_notes.md.

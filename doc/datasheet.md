@@ -36,7 +36,7 @@ These are the extremes over the typ, slow and fast corners, from the full sign-o
                   mirrors gated by en, bias good:         sinks of reference fingers
                   ready to env_gen and kick_drv
 ```
-The tank's centre tap sits on ct_rail, a regulated rail near 1.13 V that does not follow vdd (in dropout below about 1.15 V of supply). Its reference is a delta-Vbe core on npn13G2 at about 20 nA a branch, which stays on with en low and starts from a power-up through a start-up that compares a copy of the core's current with a leak; its amplifier and pass are gated by en, and en low discharges the 40 pF on ct, which then charges within 10 mV of its final value 400 ns after en rises. Every other bias line comes from the external iref through a mirror in bias_gen, and en low gates that mirror off. The reference is a stack of six unit devices (2.9 um2), which holds the sigma of each mirrored current to 2.7 to 4.8% (30 kit mismatch samples a corner, schematic). A small copy of iref on vb_dly against a weak pull-up detects a missing iref, a delay timed by a copy of vb_buf waits for the lines to settle, and a hold keeps ready low while vb_tail still rises after iref was missing; ready (en and these) arms the trigger and the kick. With iref missing no trigger fires and nothing stays latched, and when iref ramps from 0 to 10 uA over 1 us, ready rises only once iref has reached 10 uA (iramp bench). The only block other than the rail's core that must start up by itself is the LC oscillator, and it does so in every pulse. The kick leaves a ring on the tank, and the cross pair then grows it to its peak. The figure below shows that growth at each corner (pulse bench, sign-off run of commit 19870db, extracted core). The tank envelope rises at the kick, grows as the tail steps engage and decays after they are released, and the output reaches 90% of its peak envelope within 0.53 to 0.94 ns of the trigger.
+The tank's centre tap sits on ct_rail, a regulated rail near 1.13 V that does not follow vdd (in dropout below about 1.15 V of supply). Its reference is a delta-Vbe core on npn13G2 at about 20 nA a branch, which stays on with en low and starts from a power-up through a start-up that compares a copy of the core's current with a leak; its amplifier and pass are gated by en, and en low discharges the 40 pF on ct, which then charges within 10 mV of its final value 400 ns after en rises, once the reference has started (50 us after power-up). Every other bias line comes from the external iref through a mirror in bias_gen, and en low gates that mirror off. The reference is a stack of six unit devices (2.9 um2), which holds the sigma of each mirrored current to 2.7 to 4.8% (30 kit mismatch samples a corner, schematic). A small copy of iref on vb_dly against a weak pull-up detects a missing iref, a delay timed by a copy of vb_buf waits for the lines to settle, and a hold keeps ready low while vb_tail still rises after iref was missing; ready (en and these) arms the trigger and the kick. With iref missing no trigger fires and nothing stays latched, and when iref ramps from 0 to 10 uA over 1 us, ready rises only once iref has reached 10 uA (iramp bench). The only block other than the rail's core that must start up by itself is the LC oscillator, and it does so in every pulse. The kick leaves a ring on the tank, and the cross pair then grows it to its peak. The figure below shows that growth at each corner (pulse bench, sign-off run of commit 19870db, extracted core). The tank envelope rises at the kick, grows as the tail steps engage and decays after they are released, and the output reaches 90% of its peak envelope within 0.53 to 0.94 ns of the trigger.
 
 ![tank start-up](startup_corners.png)
 
@@ -46,13 +46,15 @@ The tank's centre tap sits on ct_rail, a regulated rail near 1.13 V that does no
 |---|---|---|---|
 | trig | input | rising edge fires one pulse, high for at least 1 ns | 11.6 / 11.4 / 11.8 fF |
 | pol | input | polarity, set up 0.3 ns before and held 0.3 ns after the trig rising edge | 6.0 / 5.8 / 6.2 fF |
-| en | input | high biases the circuit and the centre-tap rail, first trigger at least 0.5 us after en rises, held low while vdd ramps | 13.6 / 12.7 / 14.5 fF |
+| en | input | high biases the circuit and the centre-tap rail, first trigger at least 0.6 us after en rises, held low while vdd ramps and for at least 50 us after | 13.6 / 12.7 / 14.5 fF |
 | trim2..trim0 | input | static trim code, code 0 is the highest frequency | |
 | iref | input | 10 uA reference current (9 to 11 uA), sunk into the pin and returned to vss | |
 | outp, outn | output | differential pulse into a 100 ohm antenna | |
 | vdd, vss | supply | 1.08 to 1.32 V | |
 
-iref outside 9 to 11 uA is outside the operating conditions, and the pulse follows it: every tail and buffer current scales with iref, and ready does not refuse a low iref. With iref at 6 uA the smaller peak of a kicked pulse pair is 124.7 mV at slow and 155.8 mV at fast, and at 13 uA it is 259.7 and 265.9 mV with the highest tank node at 1.417 V (kick bench at trim code 3, `signoff sim kick --at iref=...` on 2026-12-23, extracted core). Below about 3 uA the missing-iref detector holds ready low and no trigger fires. After iref returns, ready rises 290 to 307 ns later in the noiref bench at typ, slow and fast (ready_delay_ns, `signoff sim noiref` on 2026-12-23), and 431 ns later in the worst case run, at slow with en toggled while iref was missing (scratch run); the first trigger after iref returns should therefore wait at least 0.5 us, as after en.
+At ss, worst-case passives, -20 C and iref 9 uA, ready rises 464 to 518 ns after en over ten mismatch samples at 1.08 V and ten at 1.32 V, so a first trigger 0.5 us after en can be lost there. A trigger 0.6 us after en fired a pulse of 188.8 to 225.1 mV in every run with no polarity error, 82 ns after the latest ready (wakeup bench, `signoff sim wakeup --corner slow --at vdd=1.08,1.32 --at iref=9e-6 --at wait=6e-7 --samples 10` on 2026-12-23, extracted core).
+
+iref outside 9 to 11 uA is outside the operating conditions, and the pulse follows it: every tail and buffer current scales with iref, and ready does not refuse a low iref. With iref at 6 uA the smaller peak of a kicked pulse pair is 124.7 mV at slow and 155.8 mV at fast, and at 13 uA it is 259.7 and 265.9 mV with the highest tank node at 1.417 V (kick bench at trim code 3, `signoff sim kick --at iref=...` on 2026-12-23, extracted core). Below about 3 uA the missing-iref detector holds ready low and no trigger fires. After iref returns, ready rises 290 to 307 ns later in the noiref bench at typ, slow and fast (ready_delay_ns, `signoff sim noiref` on 2026-12-23), and 431 ns later in the worst case run, at slow with en toggled while iref was missing (scratch run); the first trigger after iref returns should therefore wait at least 0.6 us, as after en.
 
 The input capacitance is Im(I)/(2 pi f V) of a 100 MHz AC source on the pin alone, at the idle operating point with en high, trig low and pol high (pins bench, extracted core, sign-off run of commit 19870db). The en pin now also drives the rail's enable, discharge and amplifier switches.
 
@@ -68,7 +70,9 @@ With pol high the first lobe of v(tp) - v(tn) larger than 5% of the tank peak is
 | Load | 100 ohm between outp and outn, 50 fF from each to ground |
 | Input edges | 50 ps, through a kit buffer cell |
 | Trim code | chosen once per process corner at 1.2 V and 27 C, then held across supply and temperature |
-| Power-up | en low while vdd ramps |
+| Power-up | en low while vdd ramps and for at least 50 us after it reaches its range |
+
+The rail's reference core starts by itself after power-up, and until it has, en does not charge ct. After a 1 us ramp of vdd from 0 V with en rising at its end, ct is within 10 mV of its level 12.3 us later at typ, 18.4 us at slow and 6.8 us at fast, and at most 23.95 us over 30 mismatch samples at slow (rows rail_powerup and rail_powerup_mismatch_slow, `signoff sim rail_powerup` on 2026-12-23, schematic rail). Raising en sooner than 50 us after power-up fails, because the rail is still discharged and the first pulses are lost. ready does not watch the rail.
 
 ## Electrical characteristics
 
@@ -249,7 +253,7 @@ The polarity error probability is an estimate: ngspice has no periodic noise ana
 
 ## Sequencer
 
-pulse_seq (rtl/pulse_seq.sv) raises en, waits WARMUP cycles (100, the pin table's 0.5 us at 200 MHz) and then fires trig every `rate` cycles, high for rate/2 cycles rounded down. pol is set one cycle before trig rises and changes only after trig has fallen, so the pins see 5 ns of set-up and half a period of hold. Polarity comes from a PRBS-7 (x^7 + x^6 + 1) in test mode, or from a valid and ready handshake, and a period with no valid bit sends no trigger.
+pulse_seq (rtl/pulse_seq.sv) raises en, waits WARMUP cycles and then fires trig every `rate` cycles, high for rate/2 cycles rounded down. The pin table's 0.6 us needs a WARMUP of at least 120 at 200 MHz. The default of 100 (0.5 us) is what the pattern bench runs at iref 10 uA, and at 9 uA with mismatch its first trigger can be lost. pol is set one cycle before trig rises and changes only after trig has fallen, so the pins see 5 ns of set-up and half a period of hold. Polarity comes from a PRBS-7 (x^7 + x^6 + 1) in test mode, or from a valid and ready handshake, and a period with no valid bit sends no trigger.
 
 | Port | Direction | Function |
 |---|---|---|

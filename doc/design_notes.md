@@ -236,7 +236,7 @@ Figures (`signoff sim` of noiref and iramp on 2026-12-23, extracted core):
 | iref when ready rises in a 1 us ramp (iramp) | 10 uA | 10 uA | 10 uA |
 | First pulse of the ramp (iramp) | 197.7 mV | 187.4 mV | 233.5 mV |
 
-The lines reach 5 mV of their settled values only about 489 ns after en at slow with iref 9 uA, so a 5 mV aim and a first trigger 0.5 us after en cannot both hold with mismatch. ready rises with the lines 6 to 8 mV low after en (13 mV at ss, 1.08 V, 85 C), 254 to 437 ns after en at 10 uA, and at most 494 ns after en over 22 mismatch samples at slow with 9 uA (scratch runs). After a ramp the hold lets go 0.75 to 1.06 us after iref reaches 99% of its value. With iref static at 6 uA, ready still rises and a weak pulse fires (81 mV at slow, 128 mV at fast, kick bench, before the rail was in the pulser; with the rail, 124.7 mV at slow and 155.8 mV at fast, `signoff sim kick --at iref=6e-6` on 2026-12-23).
+The lines reach 5 mV of their settled values only about 489 ns after en at slow with iref 9 uA, so a 5 mV aim and a first trigger 0.5 us after en cannot both hold with mismatch. ready rises with the lines 6 to 8 mV low after en (13 mV at ss, 1.08 V, 85 C), 254 to 437 ns after en at 10 uA (scratch runs), and later than 0.5 us in some mismatch samples with 9 uA (Power-up and the first trigger). After a ramp the hold lets go 0.75 to 1.06 us after iref reaches 99% of its value. With iref static at 6 uA, ready still rises and a weak pulse fires (81 mV at slow, 128 mV at fast, kick bench, before the rail was in the pulser; with the rail, 124.7 mV at slow and 155.8 mV at fast, `signoff sim kick --at iref=6e-6` on 2026-12-23).
 
 Design failures on the way:
 - A rate detector with its capacitor straight on vb_tail (0.4 pF) slowed the lines' settling at slow by 60 ns and held ready 150 ns late. The capacitor now floats until armed.
@@ -303,3 +303,27 @@ It shortened the ring-down and saved energy, but it made the spectrum worse. The
 | t90 at ss, 1.08 V, 85 C, iref 9 uA | 0.964 ns | 0.967 ns |
 
 The cause is the rise. The kick's ring is 52% of the peak at typ and the envelope grows at 12 to 25 /ns on the small steps, so the output rises from 10% to 90% in 0.21 ns against 0.56 ns for a Gaussian of sigma 0.33 ns. With a fall that fast as well, the pulse only gets shorter. Synthetic envelopes in Python give the same answer: after a Gaussian rise of sigma 0.33 ns, a 0.25 ns exponential fall entered abruptly exceeds the mask by 3.8 dB and one entered over 0.4 ns meets it by 2.1 dB, while the measured pulse with only its fall replaced by a Gaussian still exceeds it by 8.0 dB and with only its rise replaced by 5.2 dB. A quench released at s2 instead of with run gave +8.1 dB. So both edges must be shaped: a smaller kick, slower steps on the rising side and a quench that takes hold gradually. The first cut is kept on the branch quench-first-cut and is not in the pulser.
+
+## Power-up and the first trigger
+
+The pin table asked only for en low while vdd ramps and a first trigger 0.5 us after en. Neither wait held everywhere.
+
+The rail's reference core starts by itself after power-up, but slowly. During a fast ramp sug is carried up with vdd by its own capacitance instead of being held low by the leak of xsud, so xsui injects little into b1, and c2 then falls only as the core's own current grows. vpt, behind 6.6 Mohm, follows slowly, and until it is up the amplifier holds the pass off, so en does not charge ct and ready, which does not watch the rail, can arm a trigger on a discharged rail. The rail benches started from the operating point with en low, where the core already runs, so none of them showed this start. The rail_powerup bench now ramps vdd from 0 V in 1 us with no initial condition, raises en as the ramp ends and times ct into 10 mV of its en-high operating point (`signoff sim rail_powerup` on 2026-12-23, schematic rail):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| End of the ramp to ct within 10 mV | 12.3 us | 18.4 us | 6.8 us |
+| The same over 30 mismatch samples | | 16.1 to 23.95 us, mean 19.4 us, sigma 2.3 us | |
+
+Scratch runs of the same deck at slow with other ramps gave 18.6 us after ramps of 10 and 100 ns, 16.5 us after 10 us and 0.3 us after 100 us, where the core starts during the ramp, and 21.4 us at 1.2 V and 19.7 us at 1.32 V as the worst of 30 samples. No circuit change was made. en must stay low for 50 us after vdd reaches its range, about twice the mean + 3 sigma at slow (26.3 us), and rows rail_powerup and rail_powerup_mismatch_slow hold the bench to that wait.
+
+ready's delay after en lengthens at 9 uA. The wakeup bench now prints ready_ns, runs to 0.6 us after en and takes the trigger's wait as a parameter. At ss, worst-case passives, -20 C, iref 9 uA and the trigger 0.6 us after en (`signoff sim wakeup --corner slow --at vdd=1.08,1.32 --at iref=9e-6 --at wait=6e-7 --samples 10` on 2026-12-23, extracted core):
+
+| Figure | 1.08 V | 1.32 V |
+|---|---|---|
+| ready after en, no mismatch | 484.8 ns | 495.1 ns |
+| ready after en, ten mismatch samples | 464.0 to 515.4 ns, mean + 3 sigma 541.3 ns | 484.2 to 518.1 ns, mean + 3 sigma 536.7 ns |
+| Samples with ready later than 0.5 us | 3 | 6 |
+| Pulse 0.6 us after en, every run | 188.8 to 213.7 mV | 200.5 to 225.1 mV |
+
+ready arms the trigger, so a trigger at 0.5 us loses the first pulse in those samples. The pin table now asks 0.6 us, 82 ns after the latest ready and 59 ns after the larger mean + 3 sigma, and every run fired a full pulse there with no polarity error. The sequencer's default WARMUP of 100 cycles (0.5 us) is unchanged and is what the pattern bench runs at 10 uA, and the datasheet asks for 120 cycles to meet the pin table's wait.
