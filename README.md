@@ -49,7 +49,7 @@ The core (cross pair, trim bank, kick pair) is drawn and extracted, capacitance 
 | Centre-tap rail phase margin, idle to 45 uA (schematic rail, project rows) | at least 45 degrees | 67.8 | 54.4 at 1.2 V, 50.1 at 1.32 V | 82.1 | | 5.1 degrees |
 | Centre-tap rail, idle / 45 uA (schematic rail, project rows) | 1.05 to 1.20 V | 1.141 / 1.079 | 1.120 / 1.058 at 1.2 V, 1.123 / 1.066 at 1.32 V | 1.185 / 1.126 | | 8 mV |
 | Rail 400 ns after en against its final value (schematic rail, project rows) | at most 10 mV | 8.76 | 4.26, 7.13 at 1.32 V | 4.52 | | 1.2 mV |
-| Rail within 10 mV after a 1 us power-up ramp, en rising at its end (schematic rail, project rows, `signoff sim rail_powerup` on 2026-12-23) | at most 50 us | 12.3 | 18.4, at most 23.95 over 30 mismatch samples | 6.8 | | 26 us |
+| Rail within 10 mV after a 1 us power-up ramp, en rising at its end (schematic rail, project rows, clean-clone CI run of eadedda) | at most 50 us | 12.3 | 18.4, at most 23.95 over 30 mismatch samples | 6.8 | | 26 us |
 | Model against transistors, trimmed fc (model) | at most 3% | 0.79 | 0.94 | 0.96 | | 2.0 points |
 | Average power at 1 Mpulse/s (model, stretch) | at most 40 uW | 26.0 | 22.9 | 32.6 | | 19% |
 | Sequencer bench failures, unknowns after reset | 0 | 0, 0 | | | | |
@@ -90,7 +90,7 @@ Both commands first build a Python virtual environment under build/venv from req
 
 Outside CI, `make crossings` runs the pulse and kick benches at the crossings and rewrites doc/crossings.md, `make model-sweep` runs the model bench at three temperatures a corner and rewrites doc/model_sweep.md, and `make plots` redraws the datasheet figures and its electrical table from the last full sign-off run.
 
-CI (`.ci/run`) in a clean clone of commit 19870db with an empty HOME took 1539 s and ended SIGNOFF PASS for both configurations, against an aim of 30 minutes, and a later one of commit 8cd1b20, which adds the channel 11 figures to the pulse bench, took 1415 s and ended the same way; the pulser's spec check took 1175 s and its planted faults 280 s. Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
+CI (`.ci/run`) in a clean clone of commit 19870db with an empty HOME took 1539 s and ended SIGNOFF PASS for both configurations, against an aim of 30 minutes, and a later one of commit 8cd1b20, which adds the channel 11 figures to the pulse bench, took 1415 s and ended the same way; the pulser's spec check took 1175 s and its planted faults 280 s. A clean-clone run of commit eadedda, which adds the power-up rows and the wake-up bench's ready time, took 1740 s and ended SIGNOFF PASS for both configurations with 57 of 57 rows met (spec check 1272 s, planted faults 380 s). Benches that take more than two minutes a run, each on one thread, from that run with every core busy and from single runs on a nearly idle machine:
 
 | Bench | CI run, cores busy | Nearly idle |
 |---|---|---|
