@@ -105,7 +105,7 @@ def wakeup(folder, vdd):
     if np.interp(enable, t, wave["v(xdut.ready)"]) > vdd / 2:
         sys.exit("post: ready is already high as en rises")
     try:
-        ready = crossing(t, wave["v(xdut.ready)"], vdd / 2, rising=True, after=enable)
+        ready = ready_rise(t, wave["v(xdut.ready)"], vdd, enable)
     except ValueError:
         sys.exit("post: ready never rises after en")
 

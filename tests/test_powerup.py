@@ -22,11 +22,10 @@ def time_grid(stop=STOP, step=20e-9):
     return np.arange(0, stop + step / 2, step)
 
 
-def rising(t, start=START, tau=TAU, level=LEVEL, overshoot=0.0):
-    """ct at 0 V until start, then an exponential approach to level, with an optional decaying overshoot."""
+def rising(t, start=START, tau=TAU, level=LEVEL):
+    """ct at 0 V until start, then an exponential approach to level."""
     x = np.clip(t - start, 0, None)
-    ct = level * (1 - np.exp(-x / tau)) + overshoot * (x / tau) * np.exp(1 - x / tau)
-    return np.where(t < start, 0.0, ct)
+    return np.where(t < start, 0.0, level * (1 - np.exp(-x / tau)))
 
 
 def exact_settle(start=START, tau=TAU, level=LEVEL, band=10e-3):
